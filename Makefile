@@ -1,0 +1,45 @@
+# GOSHAWK-RCREF build and checks
+
+SHELL := /bin/bash
+IVERILOG ?= iverilog
+VVP ?= vvp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test check signoff clean
+
+all: build/rcref_ctrl.vvp
+
+build/rcref_ctrl.vvp: rtl/rcref_ctrl.sv benches/cosim/rcref_ctrl_cosim.sv
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o $@ -s rcref_ctrl_cosim $^
+
+build/ctrl_wake_tb.vvp: rtl/rcref_ctrl.sv tests/ctrl_wake_tb.sv
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o $@ -s ctrl_wake_tb $^
+
+# Tcl measurement tests, then the disable and wake test of the logic
+test: build/ctrl_wake_tb.vvp
+	tclsh tests/all.tcl
+	$(VVP) -n build/ctrl_wake_tb.vvp | tee build/ctrl_wake_tb.log
+	@grep -q ' passed, 0 failed' build/ctrl_wake_tb.log
+
+# signoff on every configuration; PASS or OPEN (all open items pending) passes
+signoff: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
+	    code=$$?; \
+	    tail -n 60 build/$$(basename $$config .toml).signoff.log; \
+	    verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	    echo "$$config: $$verdict ($$(( $$(date +%s) - start )) s wall)"; \
+	    case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+	    [ $$code -eq 0 ] || status=1; \
+	done; \
+	echo "pending:"; cat signoff/pending; \
+	exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

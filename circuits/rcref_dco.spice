@@ -1,0 +1,152 @@
+.subckt rcref_dco vdda vss en c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 clk
+
+* stage 1 sense with enable
+xmp1a s1 n3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt and long, threshold near mid-rail, little crowbar
+xmp1b s1 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-up
+xmn1a s1 n3 e1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit crowbar on slow node
+xmn1b e1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, adds little to the stack
+
+* stage 1 odd inversion
+xmp1m m1 s1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the stage 1 driver, long to cut leakage while disabled
+xmn1m m1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sharpens sense edge, drives the stage 1 driver
+
+* stage 1 driver and tapped resistor
+xmp1d d1 m1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong, keeps the fine lever mostly resistor
+xmn1d d1 m1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, keeps the fine lever mostly resistor
+xr1a d1 t1 vss sky130_fd_pr__res_high_po_0p69 l=3.25 $ sets fine bank lever
+xr1b t1 n1 vss sky130_fd_pr__res_high_po_0p35 l=37.3 $ rest of 40 kohm stage
+xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ node capacitance for 16.5 MHz
+cw1 n1 vss 4f $ estimated wire load
+cwt1 t1 vss 3f $ estimated wire load
+
+* stage 2
+xmp2s s2 n1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt and long, threshold near mid-rail, little crowbar
+xmn2s s2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit crowbar on slow node
+xmp2d d2 s2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ on-resistance well under ring resistor
+xmn2d d2 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on-resistance well under ring resistor
+xr2 d2 n2 vss sky130_fd_pr__res_high_po_0p35 l=39.3 $ 40 kohm stage
+xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ node capacitance for 16.5 MHz
+cw2 n2 vss 6f $ estimated wire load
+
+* stage 3
+xmp3s s3 n2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt and long, threshold near mid-rail, little crowbar
+xmn3s s3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit crowbar on slow node
+xmp3d d3 s3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ on-resistance well under ring resistor
+xmn3d d3 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on-resistance well under ring resistor
+xr3 d3 n3 vss sky130_fd_pr__res_high_po_0p35 l=39.3 $ 40 kohm stage
+xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ node capacitance for 16.5 MHz
+cw3 n3 vss 4f $ estimated wire load
+
+* coarse code inverters
+xmpc0 gc0 c0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmnc0 gc0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmpc1 gc1 c1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmnc1 gc1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmpc2 gc2 c2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmnc2 gc2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmpc3 gc3 c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmnc3 gc3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+
+* a switched-out bottom plate is precharged to vdda while disabled, so it starts
+* level with its node and never swings below ground to forward-bias the switch drain
+
+* coarse bank on n1
+xcc10 n1 bc10 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.60 $ one coarse unit a node
+xcc11 n1 bc11 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=5.35 $ two coarse units a node
+xcc12 n1 bc12 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=10.85 $ four coarse units a node
+xcc13 n1 bc13 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=21.85 $ eight coarse units a node
+xmsc10 bc10 gc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc11 bc11 gc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc12 bc12 gc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc13 bc13 gc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmqc10 bc10 en hc10 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhc10 hc10 gc0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmqc11 bc11 en hc11 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhc11 hc11 gc1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmqc12 bc12 en hc12 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhc12 hc12 gc2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmqc13 bc13 en hc13 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhc13 hc13 gc3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+
+* coarse bank on n2
+xcc20 n2 bc20 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.60 $ one coarse unit a node
+xcc21 n2 bc21 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=5.35 $ two coarse units a node
+xcc22 n2 bc22 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=10.85 $ four coarse units a node
+xcc23 n2 bc23 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=21.85 $ eight coarse units a node
+xmsc20 bc20 gc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc21 bc21 gc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc22 bc22 gc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc23 bc23 gc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmqc20 bc20 en hc20 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhc20 hc20 gc0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmqc21 bc21 en hc21 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhc21 hc21 gc1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmqc22 bc22 en hc22 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhc22 hc22 gc2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmqc23 bc23 en hc23 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhc23 hc23 gc3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+
+* coarse bank on n3
+xcc30 n3 bc30 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.60 $ one coarse unit a node
+xcc31 n3 bc31 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=5.35 $ two coarse units a node
+xcc32 n3 bc32 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=10.85 $ four coarse units a node
+xcc33 n3 bc33 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=21.85 $ eight coarse units a node
+xmsc30 bc30 gc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc31 bc31 gc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc32 bc32 gc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc33 bc33 gc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmqc30 bc30 en hc30 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhc30 hc30 gc0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmqc31 bc31 en hc31 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhc31 hc31 gc1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmqc32 bc32 en hc32 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhc32 hc32 gc2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmqc33 bc33 en hc33 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhc33 hc33 gc3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+
+* fine bank on the stage 1 tap
+xmpf0 gf0 f0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmnf0 gf0 f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmpf1 gf1 f1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmnf1 gf1 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmpf2 gf2 f2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmnf2 gf2 f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmpf3 gf3 f3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmnf3 gf3 f3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmpf4 gf4 f4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmnf4 gf4 f4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmpf5 gf5 f5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xmnf5 gf5 f5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xcf0 t1 bf0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ smallest unit
+xcf1 t1 bf1 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.15 $ two fine units
+xcf2 t1 bf2 sky130_fd_pr__cap_mim_m3_1 w=2 l=8.45 $ four fine units
+xcf3 t1 bf3 sky130_fd_pr__cap_mim_m3_1 w=2 l=17.05 $ eight fine units
+xcf4 t1 bf4 sky130_fd_pr__cap_mim_m3_1 w=2 l=34.25 $ sixteen fine units
+xcf5 t1 bf5 sky130_fd_pr__cap_mim_m3_1 w=2 l=68.65 $ thirty-two fine units
+xmsf0 bf0 gf0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsf1 bf1 gf1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsf2 bf2 gf2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsf3 bf3 gf3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsf4 bf4 gf4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsf5 bf5 gf5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmqf0 bf0 en hf0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhf0 hf0 gf0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmqf1 bf1 en hf1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhf1 hf1 gf1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmqf2 bf2 en hf2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhf2 hf2 gf2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmqf3 bf3 en hf3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhf3 hf3 gf3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmqf4 bf4 en hf4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhf4 hf4 gf4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmqf5 bf5 en hf5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmhf5 hf5 gf5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+
+* clock buffer
+xmpk1 k1 m1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on m1
+xmnk1 k1 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on m1
+xmpk2 clk k1 vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sub-ns edges into 30 fF, long to cut leakage while disabled
+xmnk2 clk k1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sub-ns edges into 30 fF
+cwk clk vss 5f $ estimated wire load
+
+.ends rcref_dco

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design by engineers outside it, who worked
+concrete cases through it and reported only faults they could show. A
+second reading of the plan added the cases R2-1 to R2-4. Each row gives the
+failing case, its severity, the fix, and the test or run that covers it.
+Rows whose part is not built yet say so, and the part stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - An .ac taken with the chopper static sees 25 to 40 fF behind the
+       input chopper through about 60 kohm, which puts the reference null
+       0.65 to 1.05% low.
+     - high
+     - The null bench takes its .ac with the gates of the input chopper at
+       vcm, so every switch is open and only the network ahead of the
+       switches counts.
+     - The null bench (benches/null.tcl). The run with 30 fF added on the
+       OTA side of the chopper at tt and ss is not built yet (pending
+       ``dr1_added_capacitance``).
+   * - DR-2
+     - The ring stops within a cycle of en falling, so a synchroniser on
+       that clock never sees en low, there is no hold or integrator reset
+       on wake, and a short last edge can corrupt the code.
+     - high
+     - The ring and analog blocks run on en OR run. run clears at n = 16
+       once the synchronised en is low, a wake flag set on that edge holds
+       the loop for four periods after wake, and rst_int is asserted in the
+       first.
+     - tests/ctrl_wake_tb.sv stops the clock with en low at five counter
+       phases and checks run, the kept code, rst_int and the hold (make
+       test). The wake bench wakes the whole circuit on its retained code.
+       The closed-loop wake with Cint precharged to a rail is not built yet
+       (pending ``dr2_closed_loop_wake``).
+   * - DR-3
+     - The 10-bit code drops about 2.4% at every coarse boundary.
+     - medium
+     - Coarse and fine are separate fields in rcref_ctrl. Fine above 55
+       steps coarse up and fine down by 38, fine below 8 the reverse, and
+       the code clamps at both ends.
+     - The dco bench prints f(c, 63)/f(c + 1, 0) for every coarse code.
+       The model run at fine 62 waits for the model.
+   * - DR-4
+     - The model's phase offset misses skew, finite gain and parasitics,
+       0.33 to 0.40% against a 0.3% row.
+     - medium
+     - Skew becomes a model parameter from a timing run.
+     - Waits for the model (pending ``model``).
+   * - DR-5
+     - A 0.1% fine step from 9 fF MIM units on a full ring node needs over
+       8 pF and 160 uA.
+     - high
+     - The fine bank hangs at a tap near the driven end of a stage
+       resistor.
+     - The dco bench prints the ring's supply current and the largest fine
+       step.
+   * - DR-6
+     - Logic power at the flow's 40 MHz clock overstates the total.
+     - medium
+     - Logic power is reported at the DCO's typical period with activity
+       from the RTL workload.
+     - Waits for the flow (pending ``flow``). enabled_current prints the
+       analog current alone until then.
+   * - DR-7
+     - The CPU total of the checks left out faults and the model's DCO
+       table.
+     - medium
+     - Faults aim at short benches, the DCO table comes from bank weights,
+       CI is held to 140 CPU-minutes.
+     - make signoff prints the wall time of each configuration.
+   * - DR-8
+     - At 27 C with res and cap low, 16 MHz needs 0.72 times the null and
+       the density reaches 0 at 0.78.
+     - medium
+     - The datasheet states the trimmable window and the code clamps.
+     - Waits for trim and the model (pending ``trim``).
+   * - DR-9
+     - A trim write near the update edge can mix bits across a carry.
+     - low
+     - trim passes a synchroniser and loads at n = 16 when two samples
+       agree.
+     - Waits for trim (pending ``trim``).
+   * - DR-10
+     - The attenuator's 1 Mohm load raises the null to 1.075/(2 pi R C).
+     - note
+     - The frequency plan carries it.
+     - The measurement tests check 1.0755 for the loaded ideal bridge, and
+       the null bench's .ac includes the attenuator.
+   * - R2-1
+     - An asynchronous wake flag set from en can load some code bits and
+       hold others when en falls in the setup window of an update.
+     - high
+     - The wake flag is set on the edge that clears run and by reset. Until
+       then only the synchronised en holds the loop, so raw en reaches no
+       code register's enable.
+     - rcref_ctrl as written, and tests/ctrl_wake_tb.sv.
+   * - R2-2
+     - drv and chin leave the logic through separate flip-flops and wires,
+       so 0.6 ns of skew at the slow corner adds 0.29% to the null error.
+     - high
+     - drv, chin and chout are retimed by three matched kit flip-flops in
+       rcref_driver on one short clock net, beside the drivers.
+     - The driver bench prints the skew, and the null bench holds the
+       retiming flip-flops. The routed-logic skew row waits for the flow.
+   * - R2-3
+     - A 3 us disable hardly stops the ring, because run stays high up to a
+       drive period, so the wake bench measures an interrupted ring.
+     - medium
+     - The wake bench sleeps for 1 ms after en falls.
+     - The wake bench fails when the ring gives an edge during the sleep.
+   * - R2-4
+     - A modulator stuck after wake can still give 1 to 15 ones in 16
+       decisions.
+     - medium
+     - The wake bench loads a code near the null.
+     - The wake bench fails unless the last eight of the 16 decisions hold
+       both 0 and 1.

@@ -1,0 +1,193 @@
+package provide rcref::measure 1.0
+
+namespace eval rcref {
+    namespace export read_columns harmonic_sum square_null zero_crossing \
+        bit_mean period_error_pct worst_abs figure
+}
+
+# numeric table from ngspice wrdata or a hand-written case
+proc rcref::read_columns {path columns} {
+    if {![file exists $path]} {
+        error "no table $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $columns} {
+            error "$path:$lineno: expected $columns columns, found [llength $fields]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "$path:$lineno: not a number: $field"
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no rows"
+    }
+    return $rows
+}
+
+# linear interpolation of H in a table {f re im}, sorted by f
+proc rcref::response_at {table f} {
+    set first [lindex $table 0 0]
+    set last [lindex $table end 0]
+    if {$f < $first || $f > $last} {
+        error "frequency $f outside the table ($first to $last)"
+    }
+    set lo 0
+    set hi [expr {[llength $table] - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $table $mid 0] <= $f} {
+            set lo $mid
+        } else {
+            set hi $mid
+        }
+    }
+    lassign [lindex $table $lo] f1 re1 im1
+    lassign [lindex $table $hi] f2 re2 im2
+    if {$f2 == $f1} {
+        return [list $re1 $im1]
+    }
+    set u [expr {($f - $f1) / ($f2 - $f1)}]
+    return [list [expr {$re1 + $u * ($re2 - $re1)}] [expr {$im1 + $u * ($im2 - $im1)}]]
+}
+
+# Charge per drive period with PHI0 and PHI1 in alternation, up to a
+# constant: sum over odd k of cos(k pi/16)/k^2 Re{H(k f) j^k}. The drive is
+# high for the first half period and the references are centred a quarter
+# period later, one DCO cycle (pi/16) either side.
+proc rcref::harmonic_sum {table f {highest 15}} {
+    set pi [expr {acos(-1)}]
+    set sum 0.0
+    for {set k 1} {$k <= $highest} {incr k 2} {
+        lassign [response_at $table [expr {$k * $f}]] re im
+        if {$k % 4 == 1} {
+            set part [expr {-$im}]
+        } else {
+            set part $im
+        }
+        set sum [expr {$sum + cos($k * $pi / 16.0) / ($k * $k) * $part}]
+    }
+    return $sum
+}
+
+# square-wave null: zero of harmonic_sum between lo and hi
+proc rcref::square_null {table lo hi {highest 15}} {
+    if {!($lo < $hi)} {
+        error "empty search range $lo to $hi"
+    }
+    set slo [harmonic_sum $table $lo $highest]
+    set shi [harmonic_sum $table $hi $highest]
+    if {$slo * $shi > 0} {
+        error "no null between $lo and $hi"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set mid [expr {0.5 * ($lo + $hi)}]
+        set smid [harmonic_sum $table $mid $highest]
+        if {$smid * $slo > 0} {
+            set lo $mid
+            set slo $smid
+        } else {
+            set hi $mid
+        }
+    }
+    return [expr {0.5 * ($lo + $hi)}]
+}
+
+# zero of the line through two points
+proc rcref::zero_crossing {x1 y1 x2 y2} {
+    if {$y1 == $y2} {
+        error "flat line: no zero crossing"
+    }
+    return [expr {$x1 - $y1 * ($x2 - $x1) / double($y2 - $y1)}]
+}
+
+proc rcref::bit_mean {bits} {
+    if {[llength $bits] == 0} {
+        error "no decisions"
+    }
+    set ones 0
+    foreach bit $bits {
+        if {$bit ne "0" && $bit ne "1"} {
+            error "not a decision: $bit"
+        }
+        incr ones $bit
+    }
+    return [expr {double($ones) / [llength $bits]}]
+}
+
+# Largest period error after t_from against the mean period of the last
+# settle_count periods, in percent. edges are rising-edge times.
+proc rcref::period_error_pct {edges t_from {settle_count 20}} {
+    set count [llength $edges]
+    if {$count < $settle_count + 2} {
+        error "too few edges ($count) for $settle_count settled periods"
+    }
+    set previous ""
+    foreach t $edges {
+        if {$previous ne "" && $t <= $previous} {
+            error "edges out of order at $t"
+        }
+        set previous $t
+    }
+    set first [lindex $edges end-$settle_count]
+    set settled [expr {([lindex $edges end] - $first) / double($settle_count)}]
+    set worst 0.0
+    set checked 0
+    for {set i 1} {$i < $count} {incr i} {
+        set t0 [lindex $edges [expr {$i - 1}]]
+        if {$t0 < $t_from} {
+            continue
+        }
+        set period [expr {[lindex $edges $i] - $t0}]
+        set error [expr {100.0 * abs($period - $settled) / $settled}]
+        if {$error > $worst} {
+            set worst $error
+        }
+        incr checked
+    }
+    if {$checked == 0} {
+        error "no period starts after $t_from"
+    }
+    return $worst
+}
+
+# value of largest magnitude, sign kept
+proc rcref::worst_abs {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# "name = value" from an ngspice log; the last one printed wins
+proc rcref::figure {log name} {
+    set value ""
+    foreach line [split $log \n] {
+        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)" $line -> found]} {
+            set value $found
+        }
+    }
+    if {$value eq "" || ![string is double -strict $value]} {
+        error "no figure $name in the log"
+    }
+    return $value
+}

@@ -1,0 +1,160 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [info script]] .. tcl]
+package require rcref::measure
+
+set cases [file join [file dirname [info script]] cases]
+
+# ideal Wien bridge, R series C into R parallel C, optional load on x
+proc wien_table {r c load f_lo f_hi points} {
+    set pi [expr {acos(-1)}]
+    set table {}
+    for {set i 0} {$i <= $points} {incr i} {
+        set f [expr {$f_lo * pow($f_hi / $f_lo, double($i) / $points)}]
+        set w [expr {2 * $pi * $f}]
+        set ypr [expr {1.0 / $r + ($load > 0 ? 1.0 / $load : 0)}]
+        set ypi [expr {$w * $c}]
+        set d [expr {$ypr * $ypr + $ypi * $ypi}]
+        set zpr [expr {$ypr / $d}]
+        set zpi [expr {-$ypi / $d}]
+        set tr [expr {$r + $zpr}]
+        set ti [expr {-1.0 / ($w * $c) + $zpi}]
+        set dd [expr {$tr * $tr + $ti * $ti}]
+        lappend table [list $f [expr {($zpr * $tr + $zpi * $ti) / $dd}] \
+            [expr {($zpi * $tr - $zpr * $ti) / $dd}]]
+    }
+    return $table
+}
+
+set f0 [expr {1.0 / (2 * acos(-1) * 32e3 * 10e-12)}]
+
+test null-bare {ideal bridge null is 1.059 f0} -body {
+    set table [wien_table 32e3 10e-12 0 [expr {0.3 * $f0}] [expr {30 * $f0}] 4000]
+    set ratio [expr {[rcref::square_null $table [expr {0.8 * $f0}] [expr {1.5 * $f0}]] / $f0}]
+    expr {abs($ratio / 1.059 - 1) < 0.001}
+} -result 1
+
+test null-loaded {1 Mohm attenuator load raises the null to 1.075 f0} -body {
+    set table [wien_table 32e3 10e-12 1.024e6 [expr {0.3 * $f0}] [expr {30 * $f0}] 4000]
+    set ratio [expr {[rcref::square_null $table [expr {0.8 * $f0}] [expr {1.5 * $f0}]] / $f0}]
+    expr {abs($ratio / 1.0755 - 1) < 0.001}
+} -result 1
+
+test null-fundamental {the fundamental alone nulls at f0} -body {
+    set table [wien_table 32e3 10e-12 0 [expr {0.3 * $f0}] [expr {3 * $f0}] 2000]
+    set ratio [expr {[rcref::square_null $table [expr {0.8 * $f0}] [expr {1.5 * $f0}] 1] / $f0}]
+    expr {abs($ratio - 1) < 0.001}
+} -result 1
+
+test null-sign {charge is negative below the null and positive above} -body {
+    set table [wien_table 32e3 10e-12 0 [expr {0.3 * $f0}] [expr {30 * $f0}] 4000]
+    list [expr {[rcref::harmonic_sum $table [expr {0.98 * 1.059 * $f0}]] < 0}] \
+        [expr {[rcref::harmonic_sum $table [expr {1.02 * 1.059 * $f0}]] > 0}]
+} -result {1 1}
+
+test null-short-table {a table short of the 15th harmonic fails} -body {
+    set table [wien_table 32e3 10e-12 0 [expr {0.3 * $f0}] [expr {5 * $f0}] 500]
+    rcref::square_null $table [expr {0.8 * $f0}] [expr {1.5 * $f0}]
+} -returnCodes error -match glob -result {*outside the table*}
+
+test null-no-crossing {a range without a null fails} -body {
+    set table [wien_table 32e3 10e-12 0 [expr {0.3 * $f0}] [expr {30 * $f0}] 4000]
+    rcref::square_null $table [expr {1.2 * $f0}] [expr {1.5 * $f0}]
+} -returnCodes error -match glob -result {no null*}
+
+test zero-line {zero of a line, points in both orders} -body {
+    list [rcref::zero_crossing 0.98 -2.0 1.02 6.0] [rcref::zero_crossing 1.02 6.0 0.98 -2.0]
+} -result {0.99 0.99}
+
+test zero-sign {a swapped sign moves the zero} -body {
+    rcref::zero_crossing 0.98 2.0 1.02 6.0
+} -result 0.96
+
+test zero-flat {equal charges have no zero} -body {
+    rcref::zero_crossing 0.98 1.0 1.02 1.0
+} -returnCodes error -match glob -result {flat line*}
+
+test mean-bits {five ones in eight} -body {
+    rcref::bit_mean {1 0 1 1 0 1 0 1}
+} -result 0.625
+
+test mean-garbled {a decision that is not 0 or 1 fails} -body {
+    rcref::bit_mean {1 0 x 1}
+} -returnCodes error -match glob -result {not a decision*}
+
+test mean-empty {no decisions fails} -body {
+    rcref::bit_mean {}
+} -returnCodes error -result {no decisions}
+
+proc edges {periods} {
+    set t 0.0
+    set list [list $t]
+    foreach period $periods {
+        set t [expr {$t + $period}]
+        lappend list $t
+    }
+    return $list
+}
+
+test period-known {one period 1% long after the window opens} -body {
+    set periods [lrepeat 30 60.0]
+    lset periods 5 60.6
+    format %.3f [rcref::period_error_pct [edges $periods] 200.0 20]
+} -result 1.000
+
+test period-before-window {an error before t_from is not counted} -body {
+    set periods [lrepeat 30 60.0]
+    lset periods 1 66.0
+    format %.3f [rcref::period_error_pct [edges $periods] 200.0 20]
+} -result 0.000
+
+test period-worst-order {the worst of two errors, in both orders} -body {
+    set a [lrepeat 30 60.0]
+    lset a 5 60.3
+    lset a 7 59.1
+    set b [lrepeat 30 60.0]
+    lset b 5 59.1
+    lset b 7 60.3
+    list [format %.2f [rcref::period_error_pct [edges $a] 200.0 20]] \
+        [format %.2f [rcref::period_error_pct [edges $b] 200.0 20]]
+} -result {1.50 1.50}
+
+test period-unordered {edges out of order fail} -body {
+    rcref::period_error_pct [lreplace [edges [lrepeat 30 60.0]] 4 4 10.0] 0 20
+} -returnCodes error -match glob -result {edges out of order*}
+
+test period-few {too few edges fail} -body {
+    rcref::period_error_pct [edges [lrepeat 5 60.0]] 0 20
+} -returnCodes error -match glob -result {too few edges*}
+
+test worst-order {largest magnitude, in both orders} -body {
+    list [rcref::worst_abs {0.2 -0.7 0.5}] [rcref::worst_abs {0.5 -0.7 0.2}] [rcref::worst_abs {-0.7 0.5 0.2}]
+} -result {-0.7 -0.7 -0.7}
+
+test table-missing {a missing table fails} -body {
+    rcref::read_columns [file join $cases no_such_table.txt] 3
+} -returnCodes error -match glob -result {no table*}
+
+test table-garbled {a garbled table fails} -body {
+    rcref::read_columns [file join $cases ac_garbled.txt] 3
+} -returnCodes error -match glob -result {*not a number*}
+
+test table-columns {a short row fails} -body {
+    set path [makeFile "1 2 3\n4 5" short.txt]
+    rcref::read_columns $path 3
+} -cleanup {
+    removeFile short.txt
+} -returnCodes error -match glob -result {*expected 3 columns*}
+
+test figure-log {a figure from a log} -body {
+    set channel [open [file join $cases spice_log.txt]]
+    set log [read $channel]
+    close $channel
+    list [rcref::figure $log mean_high] [rcref::figure $log t1]
+} -result {6.250000e-01 5.125000e-09}
+
+test figure-missing {a figure the log lacks fails} -body {
+    rcref::figure "mean_low = \n" mean_low
+} -returnCodes error -match glob -result {no figure*}
+
+cleanupTests
