@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check signoff clean
+.PHONY: all test check signoff clean dr1
 
 all: build/rcref_ctrl.vvp
 
@@ -43,3 +43,11 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# DR-1: the null at tt and ss with 30 fF added on the OTA side of the input
+# chopper, in a copy of the project; compare with the plain null bench
+dr1:
+	rm -rf build/dr1 && mkdir -p build/dr1
+	git ls-files | tar -cf - -T - | tar -xf - -C build/dr1
+	cd build/dr1 && patch -p1 < ../../tests/cases/dr1_added_capacitance.patch && $(MAKE) all
+	cd build/dr1 && for corner in tt ss; do signoff sim signoff/rcref.toml null --corner $$corner --samples 0; done | tee ../dr1.log

@@ -1,12 +1,15 @@
-# Start-up and wake of the whole circuit. The supplies rise on a zero
-# state, the bias starts, a code near 32 times the computed null is loaded
-# in test mode and the loop is released. en then falls, the circuit sleeps
-# for 1 ms and wakes on the retained code.
+# Wake of the whole circuit from its disabled DC state: the operating point
+# with en low, the logic in reset and so run low, every bias node parked
+# and the ring stopped. Two runs start from it at once.
+#   period: en rises on the code kept by the logic (midscale after reset).
+#           Gear integration without device bypass, because single-cycle
+#           periods scatter 1% under the faster settings.
+#   decisions: en rises, a code near 32 times the computed null is loaded in
+#           test mode, the loop is released and 16 decisions are read.
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require rcref::bench
 
 set dir $env(SIGNOFF_DIR)
-set vdd [rcref::corner_value vdd]
 set level [expr {[rcref::corner_value vddd] / 2.0}]
 
 set null [rcref::computed_null $dir]
@@ -14,74 +17,80 @@ set code [lindex [rcref::dco_search $dir [list [expr {32 * $null}]]] 0]
 set period_us [expr {32e6 / (32 * $null)}]
 
 # timeline in us
-set t_enable 0.5
+set t_enable 0.3
 set t_bias [expr {$t_enable + 1.0}]
-set t_release 2.5
-set t_sleep 3.0
-set t_wake [expr {$t_sleep + 1000.0}]
-set t_stop [expr {$t_wake + 18 * $period_us + 1.0}]
+set t_settle [expr {$t_enable + 4.5}]
+set t_period_stop [expr {$t_enable + 7.0}]
+set t_decisions_stop [expr {$t_enable + 18 * $period_us + 1.0}]
 
-set pins [dict create \
-    rst_n {0 0 0.3 1} \
-    en [list 0 0 $t_enable 1 $t_sleep 0 $t_wake 1] \
-    test [list 0 0 0.3 1 $t_release 0] \
-    load {0 0 0.9 1 1.2 0} \
-    force_alt {0 0}]
-
-# the supplies ramp from zero with every node at zero
-set control ".control\nsave v(clk_a) v(bit_strobe_a) v(bit_out_a) v(xanalog.xbias.nsrc)\nrun\n"
+set control ".control\nsave v(clk_a) v(xanalog.xbias.nsrc)\nrun\n"
 append control "meas tran bias_early find v(xanalog.xbias.nsrc) at=${t_bias}u\n"
-append control "meas tran bias_settled find v(xanalog.xbias.nsrc) at=[expr {$t_sleep - 0.2}]u\n"
+append control "meas tran bias_settled find v(xanalog.xbias.nsrc) at=${t_settle}u\n"
 append control "print bias_early bias_settled\n"
+append control "set wr_singlescale\nset wr_vecnames=0\nwrdata clock.txt v(clk_a)\n.endc\n"
+set pins [dict create rst_n {0 0 0.1 1} en [list 0 0 $t_enable 1] test {0 0} load {0 0} force_alt {0 0}]
+set period_deck [rcref::whole_deck "wake, kept code" $pins 0 $t_period_stop 1 $control]
+set period_deck [string map [list ".option reltol=2e-3 bypass=1" ".option method=gear"] $period_deck]
+
+set control ".control\nsave v(clk_a) v(bit_strobe_a) v(bit_out_a)\nrun\n"
 append control "set wr_singlescale\nset wr_vecnames=0\n"
-append control "wrdata clock.txt v(clk_a)\n"
-append control "wrdata bits.txt v(bit_strobe_a) v(bit_out_a)\n.endc\n"
-set deck [rcref::whole_deck "wake, code $code" $pins $code $t_stop 1 $control]
-set deck [string map [list \
-    "vsupply_a supply_a 0 $vdd" "vsupply_a supply_a 0 pwl(0 0 50n $vdd)" \
-    "vsupply_d supply_d 0 $vdd" "vsupply_d supply_d 0 pwl(0 0 50n $vdd)" \
-    ".tran 1n ${t_stop}u 0 10n" ".tran 1n ${t_stop}u 0 10n uic"] $deck]
-set log [rcref::spice_run $dir wake $deck]
+append control "wrdata early_clock.txt v(clk_a)\nwrdata bits.txt v(bit_strobe_a) v(bit_out_a)\n.endc\n"
+set pins [dict create rst_n {0 0 0.1 1} en [list 0 0 $t_enable 1] \
+    test {0 0 0.05 1 0.9 0} load {0 0 0.6 1 0.8 0} force_alt {0 0}]
+set decision_deck [rcref::whole_deck "wake, code $code" $pins $code $t_decisions_stop 1 $control]
+
+lassign [rcref::spice_runs $dir [list wake_period $period_deck wake_decisions $decision_deck]] log
 
 # bias current from the voltage on the beta multiplier's resistor
 set early [rcref::figure $log bias_early]
 set settled [rcref::figure $log bias_settled]
 puts "bias_error_pct = [expr {100.0 * abs($early / $settled - 1)}]"
 
-# the ring must have stopped during the sleep
+# the ring must be stopped until en rises
+set stray 0
+foreach t [rcref::rising_edges [rcref::read_columns [file join $dir early_clock.txt] 2] $level] {
+    if {$t < $t_enable * 1e-6} {
+        incr stray
+    }
+}
+puts "edges_disabled = $stray"
+if {$stray > 0} {
+    error "the ring ran before en rose ($stray edges)"
+}
+
+# Period as the mean of eight cycles, from 1 us after enable to the end of
+# the run, against the mean of the last 24 cycles. The loop holds its code
+# for four drive periods after wake, so the code stays as kept.
 set edges [rcref::rising_edges [rcref::read_columns [file join $dir clock.txt] 2] $level]
-set asleep 0
-foreach t $edges {
-    if {$t > ($t_sleep + 2 * $period_us + 0.5) * 1e-6 && $t < $t_wake * 1e-6} {
-        incr asleep
+set window 8
+set count [llength $edges]
+if {$count < 40} {
+    error "only $count clock edges after wake"
+}
+set settled_period [expr {([lindex $edges end] - [lindex $edges end-24]) / 24.0}]
+set worst 0.0
+for {set i 0} {$i + $window < $count} {incr i} {
+    if {[lindex $edges $i] < ($t_enable + 1.0) * 1e-6} {
+        continue
+    }
+    set mean [expr {([lindex $edges [expr {$i + $window}]] - [lindex $edges $i]) / double($window)}]
+    set error [expr {100.0 * abs($mean / $settled_period - 1)}]
+    if {$error > $worst} {
+        set worst $error
     }
 }
-puts "edges_asleep = $asleep"
-if {$asleep > 0} {
-    error "the ring ran on during the sleep ($asleep edges)"
-}
+puts "period_error_pct = $worst"
+puts "period_ns = [expr {$settled_period * 1e9}]"
 
-# period error from 1 us after wake, while the loop still holds the code
-set held {}
-foreach t $edges {
-    if {$t > $t_wake * 1e-6 && $t < ($t_wake + 3.5 * $period_us) * 1e-6} {
-        lappend held $t
-    }
-}
-puts "period_error_pct = [rcref::period_error_pct $held [expr {($t_wake + 1.0) * 1e-6}] 20]"
-
-# the first 16 decisions after wake
-set after {}
-foreach row [rcref::read_columns [file join $dir bits.txt] 3] {
-    if {[lindex $row 0] > $t_wake * 1e-6} {
-        lappend after $row
-    }
-}
-set bits [lrange [rcref::strobed_bits $after $level] 0 15]
+# the first 16 decisions after enable
+set bits [lrange [rcref::strobed_bits [rcref::read_columns [file join $dir bits.txt] 3] $level] 0 15]
 if {[llength $bits] < 16} {
-    error "only [llength $bits] decisions after wake"
+    error "only [llength $bits] decisions after enable"
 }
-set ones [expr {[join $bits +]}]
+set ones 0
+foreach bit $bits {
+    incr ones $bit
+}
 puts "mod_ones = $ones"
 puts "code = $code"
 

@@ -33,9 +33,9 @@ xdrvacp2 drvgc en vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 p
 
 * drv outputs
 xdrvon dp drvgt vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ rout under 150 ohm
-xdrvop dp drvgt vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ rout under 150 ohm
+xdrvop dp drvgt vdda vdda sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ rout under 150 ohm
 xdrvobn dn drvgc vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ rout under 150 ohm
-xdrvobp dn drvgc vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ rout under 150 ohm
+xdrvobp dn drvgc vdda vdda sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ rout under 150 ohm
 cwdp dp vss 10f $ estimated wire load
 cwdn dn vss 10f $ estimated wire load
 
@@ -54,21 +54,21 @@ xchinkp2 chint chinc vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 cwchint chint vss 2f $ estimated wire load
 cwchinc chinc vss 2f $ estimated wire load
 
-* gating kept for equal delay
+* gating, parks the chopper clocks low
 xchinatn1 chingt chint chinst vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fo4 into the output
-xchinatn2 chinst vdda vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fo4 into the output
+xchinatn2 chinst en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fo4 into the output
 xchinatp1 chingt chint vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fo4 into the output
-xchinatp2 chingt vdda vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fo4 into the output
+xchinatp2 chingt en vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fo4 into the output
 xchinacn1 chingc chinc chinsc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fo4 into the output
-xchinacn2 chinsc vdda vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fo4 into the output
+xchinacn2 chinsc en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fo4 into the output
 xchinacp1 chingc chinc vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fo4 into the output
-xchinacp2 chingc vdda vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fo4 into the output
+xchinacp2 chingc en vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fo4 into the output
 
 * chin outputs
 xchinon chin chingt vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as dp for equal delay
-xchinop chin chingt vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same as dp for equal delay
+xchinop chin chingt vdda vdda sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ same as dp for equal delay
 xchinobn chinb chingc vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as dp for equal delay
-xchinobp chinb chingc vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same as dp for equal delay
+xchinobp chinb chingc vdda vdda sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ same as dp for equal delay
 cwchin chin vss 10f $ estimated wire load
 cwchinb chinb vss 10f $ estimated wire load
 
@@ -87,21 +87,21 @@ xchoutkp2 choutt choutc vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218
 cwchoutt choutt vss 2f $ estimated wire load
 cwchoutc choutc vss 2f $ estimated wire load
 
-* gating kept for equal delay
+* gating, parks the chopper clocks low
 xchoutatn1 choutgt choutt choutst vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fo4 into the output
-xchoutatn2 choutst vdda vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fo4 into the output
+xchoutatn2 choutst en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fo4 into the output
 xchoutatp1 choutgt choutt vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fo4 into the output
-xchoutatp2 choutgt vdda vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fo4 into the output
+xchoutatp2 choutgt en vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fo4 into the output
 xchoutacn1 choutgc choutc choutsc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fo4 into the output
-xchoutacn2 choutsc vdda vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fo4 into the output
+xchoutacn2 choutsc en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fo4 into the output
 xchoutacp1 choutgc choutc vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fo4 into the output
-xchoutacp2 choutgc vdda vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fo4 into the output
+xchoutacp2 choutgc en vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fo4 into the output
 
 * chout outputs
 xchouton chout choutgt vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as dp for equal delay
-xchoutop chout choutgt vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same as dp for equal delay
+xchoutop chout choutgt vdda vdda sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ same as dp for equal delay
 xchoutobn choutb choutgc vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as dp for equal delay
-xchoutobp choutb choutgc vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same as dp for equal delay
+xchoutobp choutb choutgc vdda vdda sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ same as dp for equal delay
 cwchout chout vss 10f $ estimated wire load
 cwchoutb choutb vss 10f $ estimated wire load
 

@@ -128,8 +128,18 @@ xcn1 on gn1 x1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58
 xcn2 op gn2 x2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, booster headroom
 xcp1 on gp1 y1 vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, output swing
 xcp2 op gp2 y2 vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, output swing
-xld1 y1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ 4 ua load
-xld2 y2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ 4 ua load
+xld1 l1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ 4 ua load
+xld2 l2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ 4 ua load
+
+* load chopper in the pmos cascode
+* The loads' mismatch current would otherwise reach cint unchopped and
+* swamp the signal, so the loads swap sides with chout as the pair does.
+xcl1 l1 choutb y1 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop at 4 ua
+xcl2 l2 choutb y2 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop at 4 ua
+xcl3 l1 chout y2 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop at 4 ua
+xcl4 l2 chout y1 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop at 4 ua
+cwl1 l1 vss 5f $ estimated wire load
+cwl2 l2 vss 5f $ estimated wire load
 
 * integrating capacitors
 xcintp op vss sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2 $ 8 pf

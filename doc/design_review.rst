@@ -25,9 +25,9 @@ signoff/pending.
      - The null bench takes its .ac with the gates of the input chopper at
        vcm, so every switch is open and only the network ahead of the
        switches counts.
-     - The null bench (benches/null.tcl). The run with 30 fF added on the
-       OTA side of the chopper at tt and ss is not built yet (pending
-       ``dr1_added_capacitance``).
+     - The null bench (benches/null.tcl). ``make dr1`` reruns it at tt and
+       ss on a copy with 30 fF added on the OTA side of the input chopper
+       (tests/cases/dr1_added_capacitance.patch).
    * - DR-2
      - The ring stops within a cycle of en falling, so a synchroniser on
        that clock never sees en low, there is no hold or integrator reset
@@ -39,7 +39,7 @@ signoff/pending.
        first.
      - tests/ctrl_wake_tb.sv stops the clock with en low at five counter
        phases and checks run, the kept code, rst_int and the hold (make
-       test). The wake bench wakes the whole circuit on its retained code.
+       test). The wake bench wakes the whole circuit from its disabled state.
        The closed-loop wake with Cint precharged to a rail is not built yet
        (pending ``dr2_closed_loop_wake``).
    * - DR-3
@@ -77,7 +77,9 @@ signoff/pending.
      - medium
      - Faults aim at short benches, the DCO table comes from bank weights,
        CI is held to 140 CPU-minutes.
-     - make signoff prints the wall time of each configuration.
+     - make signoff prints the wall time of each configuration. One full
+       run took 42 minutes and 199 CPU-minutes on 8 cores, over the
+       budget (pending ``ci_time``).
    * - DR-8
      - At 27 C with res and cap low, 16 MHz needs 0.72 times the null and
        the density reaches 0 at 0.78.
@@ -116,12 +118,16 @@ signoff/pending.
      - A 3 us disable hardly stops the ring, because run stays high up to a
        drive period, so the wake bench measures an interrupted ring.
      - medium
-     - The wake bench sleeps for 1 ms after en falls.
-     - The wake bench fails when the ring gives an edge during the sleep.
+     - The wake bench starts from the disabled circuit's DC operating point,
+       with en low, run low after reset and every bias node parked, which
+       is the state a long sleep settles to.
+     - The wake bench fails when the ring gives an edge before en rises.
+       The code kept across a disable is checked in tests/ctrl_wake_tb.sv.
    * - R2-4
      - A modulator stuck after wake can still give 1 to 15 ones in 16
        decisions.
      - medium
-     - The wake bench loads a code near the null.
-     - The wake bench fails unless the last eight of the 16 decisions hold
-       both 0 and 1.
+     - The wake bench loads a code near 32 times the computed null in test
+       mode right after enable and then releases the loop.
+     - The wake bench fails unless the last eight of the first 16
+       decisions hold both 0 and 1.

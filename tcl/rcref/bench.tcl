@@ -218,9 +218,10 @@ proc rcref::dco_frequencies {dir name codes} {
             append deck "alter v$pin dc = [expr {($word >> $bit) & 1 ? $vdd : 0}]\n"
             incr bit -1
         }
-        append deck "tran 1n 2u\n"
-        append deck "meas tran t_first when v(clk)=[expr {$vdd / 2}] rise=10\n"
-        append deck "meas tran t_last when v(clk)=[expr {$vdd / 2}] rise=20\n"
+        # 16 cycles fit in 2.5 us down to 7 MHz, below the slowest code at ss
+        append deck "tran 1n 2.5u\n"
+        append deck "meas tran t_first when v(clk)=[expr {$vdd / 2}] rise=6\n"
+        append deck "meas tran t_last when v(clk)=[expr {$vdd / 2}] rise=16\n"
         append deck "let frequency$index = 10 / (t_last - t_first)\n"
         append deck "print frequency$index\ndestroy all\n"
         incr index
