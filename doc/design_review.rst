@@ -27,7 +27,9 @@ signoff/pending.
        switches counts.
      - The null bench (benches/null.tcl). ``make dr1`` reruns it at tt and
        ss on a copy with 30 fF added on the OTA side of the input chopper
-       (tests/cases/dr1_added_capacitance.patch).
+       (tests/cases/dr1_added_capacitance.patch). It gave 0.28% at tt and
+       1.51% at ss against 0.16% and 0.71% without, so the test fails and
+       stands in signoff/pending as ``dr1_added_capacitance``.
    * - DR-2
      - The ring stops within a cycle of en falling, so a synchroniser on
        that clock never sees en low, there is no hold or integrator reset
