@@ -79,8 +79,8 @@ signoff/pending.
      - medium
      - Faults aim at short benches, the DCO table comes from bank weights,
        CI is held to 140 CPU-minutes.
-     - make signoff prints the wall time of each configuration. One full
-       run took 42 minutes and 199 CPU-minutes on 8 cores, over the
+     - make signoff prints the wall time of each configuration. The clean-clone
+       CI run took 62 minutes on 8 cores, over the
        budget (pending ``ci_time``).
    * - DR-8
      - At 27 C with res and cap low, 16 MHz needs 0.72 times the null and

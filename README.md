@@ -54,7 +54,36 @@ after Accelerated Aging" (sections II.A and II.C).
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/rcref.toml` in a clean clone on 2026-12-20 (the run's spec/table.md), all on the schematic: no layout is drawn yet. Rows not met stand in signoff/pending with their reason. The run ended SIGNOFF OPEN rcref (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults (3724 s wall).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bitstream mean, code about 10% above the null, at typical | at least 0.51 | 0.75 |  | tt | 0.75 | 0.75 | met on the schematic |
+| Bitstream mean, code about 10% below the null, at typical | at most 0.49 | 0.25 |  | tt | 0.25 | 0.25 | met on the schematic |
+| Bitstream mean, code about 10% above the null | at least 0.51 | 0.625 |  | ss | 0.625 | 0.75 | met on the schematic |
+| Bitstream mean, code about 10% below the null | at most 0.49 | 0.375 |  | ff | 0.25 | 0.375 | met on the schematic |
+| Null against the computed square-wave null, before trim | at least -1, at most 1 | 0.70932 | % | ss | 0.15625 | 0.70932 | met on the schematic |
+| Null against the computed square-wave null, mismatch at typical | at least -1, at most 1 | -3.3326 | % | tt sample 5 | -3.3326 | 1.0559 | missed on the schematic |
+| OTA DC gain, least over a ±0.3 V differential output swing | at least 80 | 103.82 | dB | ff | 103.82 | 106.62 | met on the schematic |
+| Phase margin of the NMOS-cascode gain booster loop | at least 55 | 82.977 | deg | ff | 82.977 | 85.038 | met on the schematic |
+| Phase margin of the PMOS-cascode gain booster loop | at least 55 | 76.366 | deg | ff | 76.366 | 79.049 | met on the schematic |
+| Phase margin of the integrator's common-mode loop | at least 45 | 85.547 | deg | ff | 85.547 | 87.2 | met on the schematic |
+| Fine bank span in coarse steps, least over the coarse codes | at least 1.5 | 1.6341 | steps | ss | 1.6341 | 1.8854 | met on the schematic |
+| Largest fine step | at most 0.15 | 0.1448 | % | ff | 0.1261 | 0.1448 | met on the schematic |
+| DCO period error from 1 us after enable, retained code | at most 0.5 | 0.23461 | % | ff | 0.11624 | 0.23461 | met on the schematic |
+| Bias current error 1 us after enable from a zero state | at most 5 | 0.00080177 | % | ff | 0.00026706 | 0.00080177 | met on the schematic |
+| Ones among the first 16 decisions after enable | at least 1, at most 15 | 10 |  | ss | 7 | 10 | met on the schematic |
+| Enabled current, analog on transistors plus routed logic | at most 180 |  | uA |  |  |  | not measured |
+| Disabled analog current | at most 1 | 0.50751 | uA | ff | 0.50751 | 0.50751 | met on the schematic |
+| The loop locks on the model | at least 1 |  |  |  |  |  | not measured |
+| Settled code's distance from the nearer end of the range | at least 64 |  | codes |  |  |  | not measured |
+| Model null against the transistors' null | at least -0.3, at most 0.3 |  | % |  |  |  | not measured |
+| Lock from code 512 to within ±0.2% on the model | at most 5 |  | ms |  |  |  | not measured (stretch) |
+| Failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
 
 ## Checks
 
