@@ -62,24 +62,11 @@ if {$stray > 0} {
 # the run, against the mean of the last 24 cycles. The loop holds its code
 # for four drive periods after wake, so the code stays as kept.
 set edges [rcref::rising_edges [rcref::read_columns [file join $dir clock.txt] 2] $level]
-set window 8
-set count [llength $edges]
-if {$count < 40} {
-    error "only $count clock edges after wake"
+if {[llength $edges] < 40} {
+    error "only [llength $edges] clock edges after wake"
 }
+puts "period_error_pct = [rcref::period_error_pct $edges [expr {($t_enable + 1.0) * 1e-6}] 24 8]"
 set settled_period [expr {([lindex $edges end] - [lindex $edges end-24]) / 24.0}]
-set worst 0.0
-for {set i 0} {$i + $window < $count} {incr i} {
-    if {[lindex $edges $i] < ($t_enable + 1.0) * 1e-6} {
-        continue
-    }
-    set mean [expr {([lindex $edges [expr {$i + $window}]] - [lindex $edges $i]) / double($window)}]
-    set error [expr {100.0 * abs($mean / $settled_period - 1)}]
-    if {$error > $worst} {
-        set worst $error
-    }
-}
-puts "period_error_pct = $worst"
 puts "period_ns = [expr {$settled_period * 1e9}]"
 
 # the first 16 decisions after enable
@@ -87,11 +74,7 @@ set bits [lrange [rcref::strobed_bits [rcref::read_columns [file join $dir bits.
 if {[llength $bits] < 16} {
     error "only [llength $bits] decisions after enable"
 }
-set ones 0
-foreach bit $bits {
-    incr ones $bit
-}
-puts "mod_ones = $ones"
+puts "mod_ones = [expr {round(16 * [rcref::bit_mean $bits])}]"
 puts "code = $code"
 
 # A modulator stuck after wake can still give 1 to 15 ones, so the last

@@ -119,6 +119,16 @@ test period-worst-order {the worst of two errors, in both orders} -body {
         [format %.2f [rcref::period_error_pct [edges $b] 200.0 20]]
 } -result {1.50 1.50}
 
+test period-window {a 1% long cycle is an eighth of that over eight} -body {
+    set periods [lrepeat 40 60.0]
+    lset periods 5 60.6
+    format %.4f [rcref::period_error_pct [edges $periods] 200.0 20 8]
+} -result 0.1250
+
+test period-window-zero {a window of no cycles fails} -body {
+    rcref::period_error_pct [edges [lrepeat 40 60.0]] 0 20 0
+} -returnCodes error -match glob -result {window of 0*}
+
 test period-unordered {edges out of order fail} -body {
     rcref::period_error_pct [lreplace [edges [lrepeat 30 60.0]] 4 4 10.0] 0 20
 } -returnCodes error -match glob -result {edges out of order*}

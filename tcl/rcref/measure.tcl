@@ -129,10 +129,14 @@ proc rcref::bit_mean {bits} {
 }
 
 # Largest period error after t_from against the mean period of the last
-# settle_count periods, in percent. edges are rising-edge times.
-proc rcref::period_error_pct {edges t_from {settle_count 20}} {
+# settle_count periods, in percent. edges are rising-edge times. A period
+# is the mean over window cycles.
+proc rcref::period_error_pct {edges t_from {settle_count 20} {window 1}} {
     set count [llength $edges]
-    if {$count < $settle_count + 2} {
+    if {$window < 1} {
+        error "window of $window cycles"
+    }
+    if {$count < $settle_count + $window + 1} {
         error "too few edges ($count) for $settle_count settled periods"
     }
     set previous ""
@@ -146,12 +150,12 @@ proc rcref::period_error_pct {edges t_from {settle_count 20}} {
     set settled [expr {([lindex $edges end] - $first) / double($settle_count)}]
     set worst 0.0
     set checked 0
-    for {set i 1} {$i < $count} {incr i} {
-        set t0 [lindex $edges [expr {$i - 1}]]
+    for {set i 0} {$i + $window < $count} {incr i} {
+        set t0 [lindex $edges $i]
         if {$t0 < $t_from} {
             continue
         }
-        set period [expr {[lindex $edges $i] - $t0}]
+        set period [expr {([lindex $edges [expr {$i + $window}]] - $t0) / double($window)}]
         set error [expr {100.0 * abs($period - $settled) / $settled}]
         if {$error > $worst} {
             set worst $error
