@@ -90,20 +90,22 @@ cwtc vtc vss 5f $ estimated wire load
 .subckt rcref_integrator_ota vdda vss ib vbp vtc xref ap an chin chinb chout choutb rst rstb gn1 gn2 gp1 gp2 x1 x2 y1 y2 op on
 
 * input chopper
-xcin1 g1 chin ap vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ small for low injection
-xcip1 g1 chinb ap vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ small for low injection
-xcin2 g2 chin an vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ small for low injection
-xcip2 g2 chinb an vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ small for low injection
-xcin3 g2 chinb ap vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ small for low injection
-xcip3 g2 chin ap vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ small for low injection
-xcin4 g1 chinb an vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ small for low injection
-xcip4 g1 chin an vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ small for low injection
+* At ss vcm sits near 0.9 V and the nmos halves are off, so the pmos halves
+* alone must stay well under the attenuator's 60 kohm and linear.
+xcin1 g1 chin ap vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on at tt and ff
+xcip1 g1 chinb ap vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the switch at ss
+xcin2 g2 chin an vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on at tt and ff
+xcip2 g2 chinb an vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the switch at ss
+xcin3 g2 chinb ap vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on at tt and ff
+xcip3 g2 chin ap vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the switch at ss
+xcin4 g1 chinb an vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on at tt and ff
+xcip4 g1 chin an vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the switch at ss
 cwg1 g1 vss 5f $ estimated wire load
 cwg2 g2 vss 5f $ estimated wire load
 
 * degenerated input pair, one tail a side
-xin1 d1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near weak inversion
-xin2 d2 g2 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near weak inversion
+xin1 x1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near weak inversion
+xin2 x2 g2 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near weak inversion
 xrdg1 s1 sm vss sky130_fd_pr__res_high_po_0p35 l=22 $ sets gm near 25 us
 xrdg2 sm s2 vss sky130_fd_pr__res_high_po_0p35 l=22 $ sets gm near 25 us
 xtl1 s1 vtc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ 4 ua, cmfb controlled
@@ -114,32 +116,34 @@ xxrp xref vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xrxref xref sm vss sky130_fd_pr__res_high_po_0p35 l=170 $ about 0.18 v over the sources
 xxrn sm ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit takes the same current back
 cwxr xref vss 5f $ estimated wire load
-
-* output chopper in the cascode
-xco1 d1 chout x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low drop at 4 ua
-xco2 d2 chout x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low drop at 4 ua
-xco3 d1 choutb x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low drop at 4 ua
-xco4 d2 choutb x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low drop at 4 ua
 cwx1 x1 vss 5f $ estimated wire load
 cwx2 x2 vss 5f $ estimated wire load
 
-* cascodes and loads
-xcn1 on gn1 x1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, booster headroom
-xcn2 op gn2 x2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, booster headroom
-xcp1 on gp1 y1 vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, output swing
-xcp2 op gp2 y2 vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, output swing
-xld1 l1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ 4 ua load
-xld2 l2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ 4 ua load
+* boosted cascodes and loads
+* Every booster holds a node on the pair's side of the output chopper, so
+* its offset current is chopped with the signal.
+xcn1 o1 gn1 x1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, booster headroom
+xcn2 o2 gn2 x2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, booster headroom
+xcp1 o1 gp1 y1 vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, output swing
+xcp2 o2 gp2 y2 vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, output swing
+xld1 y1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ 4 ua load
+xld2 y2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ 4 ua load
+cwy1 y1 vss 5f $ estimated wire load
+cwy2 y2 vss 5f $ estimated wire load
+cwo1 o1 vss 5f $ estimated wire load
+cwo2 o2 vss 5f $ estimated wire load
 
-* load chopper in the pmos cascode
-* The loads' mismatch current would otherwise reach cint unchopped and
-* swamp the signal, so the loads swap sides with chout as the pair does.
-xcl1 l1 choutb y1 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop at 4 ua
-xcl2 l2 choutb y2 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop at 4 ua
-xcl3 l1 chout y2 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop at 4 ua
-xcl4 l2 chout y1 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop at 4 ua
-cwl1 l1 vss 5f $ estimated wire load
-cwl2 l2 vss 5f $ estimated wire load
+* output chopper between the cascodes and cint
+* It carries only the net output current, so small lvt gates suffice at
+* the output common mode.
+xcon1 o1 chout on vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ net current only
+xcop1 o1 choutb on vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ net current only
+xcon2 o2 chout op vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ net current only
+xcop2 o2 choutb op vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ net current only
+xcon3 o1 choutb op vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ net current only
+xcop3 o1 chout op vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ net current only
+xcon4 o2 choutb on vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ net current only
+xcop4 o2 chout on vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ net current only
 
 * integrating capacitors
 xcintp op vss sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2 $ 8 pf
