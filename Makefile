@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check signoff clean dr1
+.PHONY: all test check signoff clean dr1 offsets
 
 all: build/rcref_ctrl.vvp
 
@@ -50,4 +50,20 @@ dr1:
 	rm -rf build/dr1 && mkdir -p build/dr1
 	git ls-files | tar -cf - -T - | tar -xf - -C build/dr1
 	cd build/dr1 && patch -p1 < ../../tests/cases/dr1_added_capacitance.patch && $(MAKE) all
-	cd build/dr1 && for corner in tt ss; do signoff sim signoff/rcref.toml null --corner $$corner --samples 0; done | tee ../dr1.log
+	cd build/dr1 && for corner in tt ss; do signoff sim signoff/rcref.toml null --corner $$corner --samples 0 --schematic; done | tee ../dr1.log
+
+# null at tt, schematic, with one known offset or mismatch at a time, each in
+# a copy of the project (tests/cases/offsets); the plain run comes first
+OFFSETS := $(basename $(notdir $(wildcard tests/cases/offsets/*.patch)))
+offsets:
+	rm -rf build/offsets && mkdir -p build/offsets
+	for name in none $(OFFSETS); do \
+	    mkdir -p build/offsets/$$name; \
+	    git ls-files | tar -cf - -T - | tar -xf - -C build/offsets/$$name; \
+	    if [ $$name != none ]; then \
+	        (cd build/offsets/$$name && patch -p1 < ../../../tests/cases/offsets/$$name.patch) || exit 1; \
+	    fi; \
+	    (cd build/offsets/$$name && $(MAKE) -s all && \
+	        signoff sim signoff/rcref.toml null --corner tt --samples 0 --schematic > null.log 2>&1); \
+	    echo "$$name $$(grep -o 'error_pct=[-0-9.e]*' build/offsets/$$name/null.log | tail -1)" | tee -a build/offsets.log; \
+	done

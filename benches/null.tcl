@@ -71,8 +71,9 @@ proc null_deck {tcyc control} {
     append deck "xbias vdda 0 en vcm vcmo ib_int rcref_bias\n"
     append deck "xdriver rail_p rail_n clk en drv_d chin_d chout_d dp dn chin_o chinb_o chout choutb rcref_driver\n"
     append deck "xbridge dp dn vcm ap an 0 rcref_bridge\n"
-    append deck "* open the input chopper for the .ac, 0 V in the transients\n"
-    append deck "vopen_p chin chin_o 0\nvopen_n chinb chinb_o 0\n"
+    append deck "* chopper gates: driven in the transients, parked at vcm for the .ac\n"
+    append deck "rdrive_p chin_o chin 1m\nrdrive_n chinb_o chinb 1m\n"
+    append deck "rpark_p chin vcm 1t\nrpark_n chinb vcm 1t\n"
     append deck "xintegrator vdda 0 en ib_int vcmo ap an chin chinb chout choutb rst op on rcref_integrator\n"
     append deck "xlatch vdda 0 0 op on dec rcref_latch\n"
     append deck "cwire_ap ap 0 5f\ncwire_an an 0 5f\ncwire_op op 0 5f\ncwire_on on 0 5f\n"
@@ -81,13 +82,19 @@ proc null_deck {tcyc control} {
     return $deck
 }
 
-# computed null: gates of the input chopper at vcm open every switch
-set control ".control\nop\nlet open_p = v(vcm) - v(chin_o)\nlet open_n = v(vcm) - v(chinb_o)\n"
-append control "alter vopen_p dc = open_p\nalter vopen_n dc = open_n\n"
+# Computed null: gates of the input chopper at vcm open every switch. The
+# gates are parked through resistors rather than by offsetting the driven
+# level, because the retiming flip-flops can settle in either state at the
+# operating point, and at ss one did, closing every switch for the .ac.
+set control ".control\nalter rdrive_p = 1t\nalter rdrive_n = 1t\nalter rpark_p = 1m\nalter rpark_n = 1m\n"
+append control "op\nlet park_mv = 1e3 * max(abs(v(chin) - v(vcm)), abs(v(chinb) - v(vcm)))\nprint park_mv\n"
 append control "ac dec 400 100k 30meg\n"
 append control "let hd = (v(ap) - v(an)) / 2\nlet hre = real(hd)\nlet him = imag(hd)\n"
 append control "set wr_singlescale\nset wr_vecnames=0\nwrdata ac.txt hre him\n.endc"
-rcref::spice_run $dir null_ac [null_deck 60n $control]
+set log [rcref::spice_run $dir null_ac [null_deck 60n $control]]
+if {[rcref::figure $log park_mv] > 1.0} {
+    error "the input chopper's gates were not parked at vcm for the .ac"
+}
 set rows [rcref::read_columns [file join $dir ac.txt] 3]
 set f0 [expr {1.0 / (2 * acos(-1) * 32e3 * 10e-12)}]
 set computed [rcref::square_null $rows [expr {0.6 * $f0}] [expr {1.6 * $f0}]]
