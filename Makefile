@@ -5,9 +5,24 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check signoff clean dr1
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-all: build/rcref_ctrl.vvp
+.PHONY: all test check signoff clean dr1 layout picture
+
+all: build/rcref_ctrl.vvp layout
+
+layout: build/layout/rcref_integrator.gds
+
+build/layout/rcref_integrator.gds: layout/rcref_integrator.tcl
+	@mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/rcref_integrator.tcl > build/layout/rcref_integrator.log 2>&1 || { tail -n 20 build/layout/rcref_integrator.log; exit 1; }
+	@grep -h '^rcref_integrator:' build/layout/rcref_integrator.log
+
+# the layout picture in doc/ is committed; remake it after a layout change
+picture: build/layout/rcref_integrator.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/rcref_integrator.gds doc/rcref_integrator_layout.png
 
 build/rcref_ctrl.vvp: rtl/rcref_ctrl.sv benches/cosim/rcref_ctrl_cosim.sv
 	@mkdir -p build
