@@ -83,7 +83,6 @@ xtd2 td vtc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 xoff1 vtc enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ min size clamp
 xoff2 vbc enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ min size clamp
 xoff3 vps en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ min size clamp
-cwtc vtc vss 5f $ estimated wire load
 .ends rcref_integrator_cmfb
 
 * telescopic core with choppers, cint and reset
@@ -100,8 +99,6 @@ xcin3 g2 chinb ap vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 xcip3 g2 chin ap vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the switch at ss
 xcin4 g1 chinb an vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on at tt and ff
 xcip4 g1 chin an vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the switch at ss
-cwg1 g1 vss 5f $ estimated wire load
-cwg2 g2 vss 5f $ estimated wire load
 
 * degenerated input pair, one tail a side
 xin1 x1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near weak inversion
@@ -115,9 +112,6 @@ xtl2 s2 vtc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 xxrp xref vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
 xrxref xref sm vss sky130_fd_pr__res_high_po_0p35 l=170 $ about 0.18 v over the sources
 xxrn sm ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit takes the same current back
-cwxr xref vss 5f $ estimated wire load
-cwx1 x1 vss 5f $ estimated wire load
-cwx2 x2 vss 5f $ estimated wire load
 
 * boosted cascodes and loads
 * Every booster holds a node on the pair's side of the output chopper, so
@@ -128,10 +122,6 @@ xcp1 o1 gp1 y1 vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 xcp2 o2 gp2 y2 vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, output swing
 xld1 y1 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ 4 ua load
 xld2 y2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ 4 ua load
-cwy1 y1 vss 5f $ estimated wire load
-cwy2 y2 vss 5f $ estimated wire load
-cwo1 o1 vss 5f $ estimated wire load
-cwo2 o2 vss 5f $ estimated wire load
 
 * output chopper between the cascodes and cint
 * It carries only the net output current, so small lvt gates suffice at
