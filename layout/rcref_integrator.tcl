@@ -247,7 +247,7 @@ proc device_cell {kind w l} {
 
 proc is_p {kind} {return [string match pfet* $kind]}
 
-# terminal pads relative to the device centre: net x y dir layer
+# terminal pads relative to the device centre: net x y dir role
 proc mos_pads {kind w l nets dirs} {
     lassign $nets drain gate source body
     lassign [split $dirs {}] d_dir g_dir s_dir b_dir
@@ -373,7 +373,7 @@ proc reach_add {channel net y x} {
     dict lappend reach "$channel $net $y" $x
 }
 
-proc via1_pad {x y dir} {
+proc via1_pad {x y} {
     rect via1 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect m1 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
@@ -456,21 +456,21 @@ foreach device $devices {
             for {set i 0} {$i < $segments - 1} {incr i} {
                 set sx [expr {$centre + $i * 1.48}]
                 set ey [expr {$cy + ($i % 2 == 0 ? $end : -$end)}]
-                via1_pad $sx $ey u
-                via1_pad [expr {$sx + 1.48}] $ey u
+                via1_pad $sx $ey
+                via1_pad [expr {$sx + 1.48}] $ey
                 rect m2 [expr {$sx - 0.14}] [expr {$ey - 0.14}] [expr {$sx + 1.62}] [expr {$ey + 0.14}]
                 keep m2 "$name.$i" [expr {$sx - 0.14}] [expr {$ey - 0.19}] [expr {$sx + 1.62}] [expr {$ey + 0.19}]
             }
-            via1_pad $centre [expr {$cy - $end}] d
+            via1_pad $centre [expr {$cy - $end}]
             stub $net_a $centre [expr {$cy - $end}] d $row $name
             set last [expr {$centre + ($segments - 1) * 1.48}]
             set last_y [expr {$cy + ($segments % 2 == 1 ? $end : -$end)}]
             set last_dir [expr {$segments % 2 == 1 ? "u" : "d"}]
-            via1_pad $last $last_y $last_dir
+            via1_pad $last $last_y
             stub $net_b $last $last_y $last_dir $row $name
             if {$body_dir ne "-"} {
                 set bx [expr {$centre - 0.74}]
-                via1_pad $bx $cy $body_dir
+                via1_pad $bx $cy
                 stub $body $bx $cy $body_dir $row $name
             }
         }
@@ -502,7 +502,7 @@ foreach device $devices {
                         [expr {$x + 0.14}] [expr {max($y, $vy + $sign * 0.19)}]
                     set y $vy
                 }
-                via1_pad $x $y $dir
+                via1_pad $x $y
                 stub $net $x $y $dir $row $name
             }
 
@@ -626,7 +626,7 @@ foreach net $ports {
 }
 
 select top cell
-puts "rcref_integrator: [magic::i2u [box width]] um wide, [magic::i2u [box height]] um high"
+puts "rcref_integrator: [format %.2f [magic::i2u [box width]]] um wide, [format %.2f [magic::i2u [box height]]] um high"
 file mkdir [file dirname $gds_path]
 gds write $gds_path
 quit -noprompt
