@@ -81,10 +81,10 @@ set rows {
         {xota.xcin4      nfet_lvt 1    0.15 {g1 chinb an vss}      dudd}
         {xota.xcin3      nfet_lvt 1    0.15 {g2 chinb ap vss}      dudd}
         {xota.xcin2      nfet_lvt 1    0.15 {g2 chin an vss}       dudd}
-        {xota.xcip1      pfet_lvt 4    0.35 {g1 chinb ap vdda}     dudd}
-        {xota.xcip4      pfet_lvt 4    0.35 {g1 chin an vdda}      dudd}
-        {xota.xcip3      pfet_lvt 4    0.35 {g2 chin ap vdda}      dudd}
-        {xota.xcip2      pfet_lvt 4    0.35 {g2 chinb an vdda}     dudd}
+        {xota.xcip1      pfet_lvt 8    0.35 {g1 chinb ap vdda}     dudd}
+        {xota.xcip4      pfet_lvt 8    0.35 {g1 chin an vdda}      dudd}
+        {xota.xcip3      pfet_lvt 8    0.35 {g2 chin ap vdda}      dudd}
+        {xota.xcip2      pfet_lvt 8    0.35 {g2 chinb an vdda}     dudd}
         {xota.xcn1       nfet_lvt 10   0.5  {o1 gn1 x1 vss}        uddd}
         {xota.xcn2       nfet_lvt 10   0.5  {o2 gn2 x2 vss}        uddd}
         {xota.xcon1      nfet_lvt 1    0.15 {o1 chout on vss}      udud}

@@ -3,9 +3,47 @@ Capacitance behind the input chopper moves the null
 
 The null bench takes its .ac with every input chopper switch open, so the
 capacitance on the OTA side of the chopper is kept out of the computed
-null, on the reasoning that the chopped transient swaps that charge at
-every chin edge and leaves none on average. ``make dr1`` adds 30 fF at each
-of the OTA's chopped gate nodes and reruns the null. The error went from
-0.16% to 0.28% at tt and from 0.71% to 1.51% at ss, against the 0.1% move
-the design review allows. The mechanism is not analysed yet, and no fix is
-in place. The case stays in signoff/pending as dr1_added_capacitance.
+null, because the chopped transient swaps that charge at every chin edge
+and leaves none on average. ``make dr1`` adds 30 fF at each of the OTA's
+chopped gate nodes and reruns the null at tt and ss on the schematic.
+
+In the first cut the error went from 0.16% to 0.28% at tt and from 0.71% to
+1.51% at ss. Two causes were found. At ss the .ac closed the chopper
+(null-ac-chopper-state.rst), so the added capacitance entered the
+reference. At ss the nmos halves of the input switches are also off (vcm
+near 0.91 V against a threshold near 0.86 V with body effect at -40 C), and
+the 0.5 um pmos halves alone had a resistance near the attenuator's
+60 kohm that moved with the signal, which breaks the averaging.
+
+Fix: the .ac parks the chopper gates at vcm through resistors, and the pmos
+switches are 8 um wide, so they stay near 3 kohm at ss. Measured with
+``make dr1`` (schematic, ``--samples 0``) against the plain null bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Switches
+     - Plain null error
+     - With 30 fF
+     - Move
+   * - tt
+     - pmos 4 um
+     - 0.146%
+     - 0.233%
+     - 0.087%
+   * - ss
+     - pmos 4 um
+     - 0.172%
+     - 0.282%
+     - 0.110%
+   * - ss
+     - pmos 8 um
+     - 0.108%
+     - 0.194%
+     - 0.086%
+   * - ss
+     - pmos 0.5 um
+     - 0.288%
+     -
+     -
