@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all test check signoff clean dr1 offsets layout picture
+.PHONY: all test check signoff clean dr1 offsets mismatch layout picture
 
 all: build/rcref_ctrl.vvp layout
 
@@ -82,3 +82,7 @@ offsets:
 	        signoff sim signoff/rcref.toml null --corner tt --samples 0 --schematic > null.log 2>&1); \
 	    echo "$$name $$(grep -o 'error_pct=[-0-9.e]*' build/offsets/$$name/null.log | tail -1)" | tee -a build/offsets.log; \
 	done
+
+# null at tt over 20 fixed mismatch seeds, extracted core
+mismatch: all
+	signoff sim signoff/rcref.toml null --corner tt --samples 20 2>&1 | tee build/mismatch.log
