@@ -78,7 +78,8 @@ proc null_deck {tcyc control} {
     append deck "xlatch vdda 0 0 op on dec rcref_latch\n"
     append deck "cwire_ap ap 0 5f\ncwire_an an 0 5f\ncwire_op op 0 5f\ncwire_on on 0 5f\n"
     append deck ".nodeset v(xdriver.qdrv)=$vdd v(xdriver.qchin)=0 v(xdriver.qchout)=0\n"
-    append deck "$control\n.end\n"
+    # KLU gave the same charge to ten digits at tt and took 18% less CPU
+    append deck ".options klu\n$control\n.end\n"
     return $deck
 }
 

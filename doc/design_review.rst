@@ -1,11 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before design by engineers outside it, who worked
-concrete cases through it and reported only faults they could show. A
-second reading of the plan added the cases R2-1 to R2-4. Each row gives the
-failing case, its severity, the fix, and the test or run that covers it.
-Rows whose part is not built yet say so, and the part stands in
+The plan was read against the specification before design. Concrete cases
+were worked through it (headroom, range, stability and start-up at the
+worst corner, the logic's sequences, the CPU time of the longest run), its
+budgets were recomputed, and each fault is listed with its failing case. A
+second reading of the plan added the cases R2-1 to R2-4. The first cut was
+then read block by block against the specification and rerun in part (the
+null at every corner and its mismatch samples, production test at tt, and a
+scratch copy with a booster offset), which added R3-1 to R3-8. Each row
+gives the failing case, its severity, the fix, and the test or run that
+covers it. Rows whose part is not built yet say so, and the part stands in
 signoff/pending.
 
 .. list-table::
@@ -26,10 +31,9 @@ signoff/pending.
        vcm, so every switch is open and only the network ahead of the
        switches counts.
      - The null bench (benches/null.tcl). ``make dr1`` reruns it at tt and
-       ss on a copy with 30 fF added on the OTA side of the input chopper
-       (tests/cases/dr1_added_capacitance.patch). It gave 0.28% at tt and
-       1.51% at ss against 0.16% and 0.71% without, so the test fails and
-       stands in signoff/pending as ``dr1_added_capacitance``.
+       ss on the schematic of a copy with 30 fF added on the OTA side of the
+       input chopper (tests/cases/dr1_added_capacitance.patch). Its figures
+       and the two causes found are in failures/dr1-chopper-capacitance.rst.
    * - DR-2
      - The ring stops within a cycle of en falling, so a synchroniser on
        that clock never sees en low, there is no hold or integrator reset
