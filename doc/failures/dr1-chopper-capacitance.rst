@@ -17,33 +17,27 @@ the 0.5 um pmos halves alone had a resistance near the attenuator's
 
 Fix: the .ac parks the chopper gates at vcm through resistors, and the pmos
 switches are 8 um wide, so they stay near 3 kohm at ss. Measured with
-``make dr1`` (schematic, ``--samples 0``) against the plain null bench:
+``make dr1`` (schematic, ``--samples 0``) against the plain null bench on
+the same schematic, whose estimated wire loads went with the drawn core:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Switches
      - Plain null error
      - With 30 fF
      - Move
    * - tt
-     - pmos 4 um
-     - 0.146%
-     - 0.233%
-     - 0.087%
-   * - ss
-     - pmos 4 um
-     - 0.172%
-     - 0.282%
-     - 0.110%
-   * - ss
-     - pmos 8 um
+     - 0.019%
      - 0.108%
-     - 0.194%
-     - 0.086%
+     - 0.089%
    * - ss
-     - pmos 0.5 um
-     - 0.288%
-     -
-     -
+     - 0.094%
+     - 0.164%
+     - 0.070%
+
+The switch width was chosen from runs on the schematic that still carried
+its estimated wire loads (5 fF on each gate node). There, 4 um pmos
+switches gave 0.146% and 0.172% plain at tt and ss, and moved 0.087% and
+0.110% with 30 fF, while 0.5 um switches gave 0.288% plain at ss. With
+8 um switches ss gave 0.108% plain and moved 0.086%.
