@@ -137,3 +137,25 @@ signoff/pending.
        mode right after enable and then releases the loop.
      - The wake bench fails unless the last eight of the first 16
        decisions hold both 0 and 1.
+   * - R3-1
+     - The boosters held x1, x2, y1 and y2 on the Cint side of the output
+       and load choppers, so a booster offset reached Cint unchopped. 5 mV
+       at one nmos-cascode booster moved the tt null by 0.61%, and the five
+       mismatch seeds spread from -3.33% to +1.06%.
+     - high
+     - The output chopper sits between the boosted cascodes and Cint, and
+       the load chopper is gone, so the pair, loads and every booster lie
+       between the choppers.
+     - ``make offsets`` (the contribution table in null-error-paths.rst),
+       the null_error_mismatch row in CI, and ``make mismatch`` over 20
+       seeds.
+   * - R3-2
+     - The null at ss was +0.71% and moved 0.80% with 30 fF behind the input
+       chopper. At ss the nmos halves of the input switches are off.
+     - high
+     - The null's .ac closed the chopper at ss, because a retiming
+       flip-flop settled in the other state. The gates are now parked at
+       vcm through resistors and checked, and the pmos switches are 8 um
+       wide.
+     - ``make dr1`` at tt and ss (failures/dr1-chopper-capacitance.rst) and
+       null_error at every corner on the extracted core.

@@ -94,4 +94,61 @@ Mismatch runs
 ``signoff sim signoff/rcref.toml null --corner tt`` with the drawn and
 extracted core gave 0.082% to 0.380% over the five fixed seeds of the
 mismatch row (sigma 0.119%), against the first cut's -3.33% to +1.06%.
-The 20-seed run, ``make mismatch``, is recorded below.
+``make mismatch`` runs the same bench over 20 fixed seeds (samples 1 to 20 of
+signoff's draw, the first five being the row's). Every sample met the
+row's ±1.0% and also ±0.6%. The nominal run gave 0.152%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Null error
+     - Sample
+     - Null error
+   * - 1
+     - 0.087%
+     - 11
+     - -0.202%
+   * - 2
+     - 0.159%
+     - 12
+     - 0.223%
+   * - 3
+     - 0.084%
+     - 13
+     - 0.070%
+   * - 4
+     - 0.193%
+     - 14
+     - 0.156%
+   * - 5
+     - 0.368%
+     - 15
+     - 0.018%
+   * - 6
+     - 0.168%
+     - 16
+     - 0.073%
+   * - 7
+     - 0.064%
+     - 17
+     - 0.315%
+   * - 8
+     - 0.319%
+     - 18
+     - 0.101%
+   * - 9
+     - 0.055%
+     - 19
+     - 0.408%
+   * - 10
+     - 0.449%
+     - 20
+     - 0.065%
+
+The 20 samples span -0.202% to +0.449% with a sigma of 0.154%.
+
+The null bench repeats to about 0.01%. With KLU in the bench, the .ac's
+computed null changed in its eleventh digit, and the nominal tt figure went
+from 0.164% to 0.152% (vod over the counted periods moved by 0.1 mV and
+0.5 mV of about 37 mV), so figures closer than that are not told apart.
