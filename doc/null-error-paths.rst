@@ -150,5 +150,8 @@ The 20 samples span -0.202% to +0.449% with a sigma of 0.154%.
 
 The null bench repeats to about 0.01%. With KLU in the bench, the .ac's
 computed null changed in its eleventh digit, and the nominal tt figure went
-from 0.164% to 0.152% (vod over the counted periods moved by 0.1 mV and
-0.5 mV of about 37 mV), so figures closer than that are not told apart.
+from 0.164% to 0.152%, because vod over the counted periods moved by 0.1 mV
+and 0.5 mV of about 37 mV. The 0.98 transient rerun with the sparse solver
+and the new drive period alone gave the same 39.488 mV as with KLU, so the
+move comes from the period, not the solver. Figures closer than about 0.01%
+are not told apart.
