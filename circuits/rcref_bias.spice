@@ -14,11 +14,16 @@ xrs nsrc vss vss sky130_fd_pr__res_high_po w=0.69 l=55 $ sets 2 ua
 xp3 nbias pdiode vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low lambda
 xp4 pdiode pdiode vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for low lambda
 
-* start-up, reset to zero while disabled
+* start-up, fires whenever the core is dead
+* pdiode rises toward vdda when the core stops, with en high too, so the
+* stack on pdiode pulls sense down and the kick fires again. While the core
+* runs, pdiode sits too low for the stack to beat the quarter copy.
 xpen kick enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch only
 xpst nbias sense kick vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ limits the kick
 xp5 sense pdiode vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter copy lifts sense
-xn6 sense nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, about 40 na
+xdead1 sense pdiode dead1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three in series, under 60 na at ff
+xdead2 dead1 pdiode dead2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l = 20 fails the ss operating point
+xdead3 dead2 pdiode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ l = 20 fails the ss operating point
 xnrs sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch only
 cwsense sense vss 2f $ estimated wire load
 
