@@ -9,6 +9,7 @@ set dir $env(SIGNOFF_DIR)
 set null [rcref::computed_null $dir]
 set targets [list [expr {1.1 * 32 * $null}] [expr {0.9 * 32 * $null}]]
 set codes [rcref::dco_search $dir $targets]
+set reached {}
 puts "null_khz = [expr {$null / 1e3}]"
 
 # Timeline in us: reset, test and enable, a load at 0.6 us, then the
@@ -73,4 +74,10 @@ foreach label {high low} code $codes {
     puts "mean_$label = [rcref::bit_mean $counted]"
     puts "offset_${label}_pct = [expr {100.0 * ($frequency / (32 * $null) - 1)}]"
     puts "code_$label = $code"
+    dict set reached $label $frequency
+}
+
+# each code must have reached 8 to 12% from 32 times the null
+foreach label {high low} {
+    rcref::test_offset_pct $label [dict get $reached $label] $null
 }

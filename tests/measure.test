@@ -167,4 +167,32 @@ test figure-missing {a figure the log lacks fails} -body {
     rcref::figure "mean_low = \n" mean_low
 } -returnCodes error -match glob -result {no figure*}
 
+test offset-known {codes 10% either side of 32 times a 500 kHz null} -body {
+    list [format %.3f [rcref::test_offset_pct high 17.6e6 500e3]] \
+        [format %.3f [rcref::test_offset_pct low 14.4e6 500e3]]
+} -result {10.000 -10.000}
+
+test offset-edges {8 and 12% pass, just outside fails} -body {
+    list [format %.1f [rcref::test_offset_pct high 17.28e6 500e3]] \
+        [format %.1f [rcref::test_offset_pct low 14.08e6 500e3]] \
+        [catch {rcref::test_offset_pct high 17.95e6 500e3}] \
+        [catch {rcref::test_offset_pct low 14.75e6 500e3}]
+} -result {8.0 -12.0 1 1}
+
+test offset-sign {a code on the wrong side fails, both ways} -body {
+    list [catch {rcref::test_offset_pct high 14.4e6 500e3}] \
+        [catch {rcref::test_offset_pct low 17.6e6 500e3}]
+} -result {1 1}
+
+test offset-clamped {a search clamped at 3% fails} -body {
+    rcref::test_offset_pct high 16.48e6 500e3
+} -returnCodes error -match glob -result {the high code reached 3.000%*}
+
+test offset-garbled {garbled or missing input fails} -body {
+    list [catch {rcref::test_offset_pct high abc 500e3}] \
+        [catch {rcref::test_offset_pct high 17.6e6 {}}] \
+        [catch {rcref::test_offset_pct high 17.6e6 0}] \
+        [catch {rcref::test_offset_pct middle 17.6e6 500e3}]
+} -result {1 1 1 1}
+
 cleanupTests

@@ -2,7 +2,7 @@ package provide rcref::measure 1.0
 
 namespace eval rcref {
     namespace export read_columns harmonic_sum square_null zero_crossing \
-        bit_mean period_error_pct worst_abs figure
+        bit_mean period_error_pct worst_abs figure test_offset_pct
 }
 
 # numeric table from ngspice wrdata or a hand-written case
@@ -194,4 +194,25 @@ proc rcref::figure {log name} {
         error "no figure $name in the log"
     }
     return $value
+}
+
+# Offset of a production-test code from 32 times the null, in percent. The
+# high code must land +8 to +12% and the low code -12 to -8%, because a
+# code search clamped at an end of the range still splits the means.
+proc rcref::test_offset_pct {side frequency null} {
+    foreach {name value} [list frequency $frequency null $null] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name is not a positive number: $value"
+        }
+    }
+    switch -- $side {
+        high {set low 8.0; set high 12.0}
+        low {set low -12.0; set high -8.0}
+        default {error "side must be high or low: $side"}
+    }
+    set offset [expr {100.0 * ($frequency / (32.0 * $null) - 1)}]
+    if {$offset < $low || $offset > $high} {
+        error "the $side code reached [format %.3f $offset]%, outside $low to $high%"
+    }
+    return $offset
 }
