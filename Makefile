@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check signoff clean dr1
+.PHONY: all test check signoff clean dr1 wake-closed-loop crossed profile
 
 all: build/rcref_ctrl.vvp
 
@@ -51,3 +51,50 @@ dr1:
 	git ls-files | tar -cf - -T - | tar -xf - -C build/dr1
 	cd build/dr1 && patch -p1 < ../../tests/cases/dr1_added_capacitance.patch && $(MAKE) all
 	cd build/dr1 && for corner in tt ss; do signoff sim signoff/rcref.toml null --corner $$corner --samples 0; done | tee ../dr1.log
+
+# DR-2: closed-loop wake at tt, ss and ff, from a configuration of its own
+# in build/ so that signoff run never picks it up
+WHOLE_CELLS := ["rcref_bias", "rcref_driver", "rcref_bridge", "rcref_integrator", "rcref_latch", "rcref_dco", "sky130_fd_sc_hd__buf_2"]
+
+wake-closed-loop: all
+	@mkdir -p build
+	@printf '%s\n' 'include = "signoff/rcref.toml"' '' '[[bench]]' 'name = "wake_closed_loop"' \
+	    'command = "tclsh benches/wake_closed_loop.tcl"' 'cell = $(WHOLE_CELLS)' 'minutes = 90' '' \
+	    '[[spec]]' 'name = "wake_closed_loop"' 'figure = "wake_closed_loop.code_shift"' 'min = -2' 'max = 2' \
+	    'unit = "codes"' 'about = "Code change over the first 8 drive periods after a closed-loop wake"' \
+	    > build/wake_closed_loop.toml
+	set -o pipefail; { status=0; for corner in tt ss ff; do \
+	    signoff sim build/wake_closed_loop.toml wake_closed_loop --corner $$corner || status=1; \
+	 done; exit $$status; } 2>&1 | tee build/wake_closed_loop.log
+
+# Crossed corners outside CI: each block's shortest bench at ss with 1.98 V,
+# ff with 1.62 V, and the passives against the transistors from a copy of
+# the configuration in build/ with two corners of its own. The null runs last.
+CROSSED_BENCHES ?= bias driver bridge_ac ota_gain boosters cmfb latch dco null
+
+build/crossed.toml: signoff/rcref.toml signoff/rcref.limits.toml
+	@mkdir -p build
+	@{ printf '%s\n' 'kind = "models"' 'kit = "sky130"' '' '[models]' \
+	    'no_liberty = "crossed corners of the schematic benches, outside sign-off"' '' \
+	    '[[corner]]' 'name = "ss_rclow"' 'process = "ss"' 'vdd = 1.62' 'temp = -40' 'res = "low"' 'cap = "low"' 'params = {vddd = 1.62}' '' \
+	    '[[corner]]' 'name = "ff_rchigh"' 'process = "ff"' 'vdd = 1.98' 'temp = 85' 'res = "high"' 'cap = "high"' 'params = {vddd = 1.98}' ''; \
+	  sed -e '/^include = /d' signoff/rcref.toml; } > $@
+
+crossed: all build/crossed.toml
+	@set -o pipefail; { status=0; for bench in $(CROSSED_BENCHES); do \
+	    high="--at vdd=1.98"; low="--at vdd=1.62"; \
+	    if grep -qs vddd benches/$$bench.sp benches/$$bench.tcl; then \
+	        high="$$high --at vddd=1.98"; low="$$low --at vddd=1.62"; fi; \
+	    signoff sim signoff/rcref.toml $$bench --corner ss $$high || status=1; \
+	    signoff sim signoff/rcref.toml $$bench --corner ff $$low || status=1; \
+	    signoff sim build/crossed.toml $$bench --corner ss_rclow || status=1; \
+	    signoff sim build/crossed.toml $$bench --corner ff_rchigh || status=1; \
+	 done; exit $$status; } 2>&1 | tee build/crossed.log
+
+# CPU time of a 2 us whole-circuit transient under several simulator settings
+profile: all
+	@mkdir -p build
+	@printf '%s\n' 'include = "signoff/rcref.toml"' '' '[[bench]]' 'name = "profile"' \
+	    'command = "tclsh benches/profile.tcl"' 'cell = $(WHOLE_CELLS)' 'minutes = 60' \
+	    > build/profile.toml
+	set -o pipefail; signoff sim build/profile.toml profile --corner tt 2>&1 | tee build/profile.log

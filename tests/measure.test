@@ -195,4 +195,49 @@ test offset-garbled {garbled or missing input fails} -body {
         [catch {rcref::test_offset_pct middle 17.6e6 500e3}]
 } -result {1 1 1 1}
 
+# rows {t strobe c3..c0 f5..f0} at 1.8 V, one strobe pulse per code
+proc bank_rows {codes} {
+    set rows {}
+    set t 0.0
+    foreach code $codes {
+        set lines {}
+        for {set bit 9} {$bit >= 0} {incr bit -1} {
+            lappend lines [expr {($code >> $bit) & 1 ? 1.8 : 0.0}]
+        }
+        lappend rows [concat $t 0.0 $lines]
+        lappend rows [concat [expr {$t + 1.0}] 1.8 $lines]
+        set t [expr {$t + 2.0}]
+    }
+    return $rows
+}
+
+test bank-known {bank lines to a code, most significant first} -body {
+    list [rcref::bank_code {1.8 0 0 0 0 0 0 0 0 1.7} 0.9] [rcref::bank_code {0 0 0 0 0 0 0 0 1.8 0} 0.9]
+} -result {513 2}
+
+test bank-garbled {a short or garbled bank fails} -body {
+    list [catch {rcref::bank_code {1.8 0 0} 0.9}] [catch {rcref::bank_code {1.8 0 0 0 0 0 0 0 x 0} 0.9}]
+} -result {1 1}
+
+test wake-shift-known {code 600 before sleep, 603 at the third strobe after wake} -body {
+    rcref::wake_code_shift [bank_rows {600 600 0 600 601 603 600 600 600 600 600 600}] 0.9 3.0 5.5 8
+} -result 3
+
+test wake-shift-order {the worst of +2 and -3, in both orders} -body {
+    list [rcref::wake_code_shift [bank_rows {600 600 0 602 597 600 600 600 600 600 600 600}] 0.9 3.0 5.5 8] \
+        [rcref::wake_code_shift [bank_rows {600 600 0 597 602 600 600 600 600 600 600 600}] 0.9 3.0 5.5 8]
+} -result {-3 -3}
+
+test wake-shift-window {a change after the eighth strobe is not counted} -body {
+    rcref::wake_code_shift [bank_rows {600 600 0 600 600 600 600 600 600 600 600 590}] 0.9 3.0 5.5 8
+} -result 0
+
+test wake-shift-few {too few strobes after wake fail} -body {
+    rcref::wake_code_shift [bank_rows {600 600 0 600 600}] 0.9 3.0 5.5 8
+} -returnCodes error -match glob -result {only 2 strobes*}
+
+test wake-shift-order-times {a wake before the sleep fails} -body {
+    rcref::wake_code_shift [bank_rows {600 600}] 0.9 3.0 2.0 1
+} -returnCodes error -match glob -result {sleep at*}
+
 cleanupTests

@@ -2,7 +2,8 @@ package provide rcref::measure 1.0
 
 namespace eval rcref {
     namespace export read_columns harmonic_sum square_null zero_crossing \
-        bit_mean period_error_pct worst_abs figure test_offset_pct
+        bit_mean period_error_pct worst_abs figure test_offset_pct \
+        bank_code wake_code_shift
 }
 
 # numeric table from ngspice wrdata or a hand-written case
@@ -215,4 +216,53 @@ proc rcref::test_offset_pct {side frequency null} {
         error "the $side code reached [format %.3f $offset]%, outside $low to $high%"
     }
     return $offset
+}
+
+# code on the DCO banks from ten voltages, most significant first
+proc rcref::bank_code {levels threshold} {
+    if {[llength $levels] != 10} {
+        error "expected 10 bank lines, found [llength $levels]"
+    }
+    set code 0
+    foreach v $levels {
+        if {![string is double -strict $v]} {
+            error "not a number: $v"
+        }
+        set code [expr {2 * $code + ($v >= $threshold ? 1 : 0)}]
+    }
+    return $code
+}
+
+# Largest code change after a wake, sign kept. rows are {t strobe c3..c0
+# f5..f0}. The code before is the last one at or before t_sleep, and the
+# code after is read at each of the first count strobes after t_wake.
+proc rcref::wake_code_shift {rows threshold t_sleep t_wake count} {
+    if {!($t_sleep < $t_wake)} {
+        error "sleep at $t_sleep does not precede wake at $t_wake"
+    }
+    set before ""
+    set shifts {}
+    set previous_strobe ""
+    foreach row $rows {
+        if {[llength $row] != 12} {
+            error "expected 12 columns, found [llength $row]"
+        }
+        set t [lindex $row 0]
+        set strobe [lindex $row 1]
+        set code [bank_code [lrange $row 2 end] $threshold]
+        if {$t <= $t_sleep} {
+            set before $code
+        } elseif {$t > $t_wake && $previous_strobe ne "" && $previous_strobe < $threshold
+                && $strobe >= $threshold && [llength $shifts] < $count} {
+            lappend shifts [expr {$code - $before}]
+        }
+        set previous_strobe $strobe
+    }
+    if {$before eq ""} {
+        error "no code before $t_sleep"
+    }
+    if {[llength $shifts] < $count} {
+        error "only [llength $shifts] strobes after wake, $count needed"
+    }
+    return [worst_abs $shifts]
 }
