@@ -14,12 +14,14 @@ puts "null_khz = [expr {$null / 1e3}]"
 
 # Timeline in us: reset, test and enable, a load at 0.6 us, then the
 # integrator reset period, one decision that still holds the reset, and
-# the eight counted decisions.
+# the eight counted decisions. The first strobe comes near 0.55 us and the
+# last one needed ten periods later, so the run ends 0.45 us and a fifth
+# of a period after it.
 # both runs at once
 set jobs {}
 foreach label {high low} code $codes target $targets {
     set period_us [expr {32e6 / $target}]
-    set stop [expr {1.0 + 11.5 * $period_us}]
+    set stop [expr {1.0 + 10.2 * $period_us}]
     set pins [dict create \
         rst_n {0 0 0.1 1} \
         test {0 0 0.1 1} \

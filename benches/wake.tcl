@@ -21,7 +21,8 @@ set t_enable 0.3
 set t_bias [expr {$t_enable + 1.0}]
 set t_settle [expr {$t_enable + 4.5}]
 set t_period_stop [expr {$t_enable + 7.0}]
-set t_decisions_stop [expr {$t_enable + 18 * $period_us + 1.0}]
+# the 16th strobe comes about 0.25 us and 15 periods after enable
+set t_decisions_stop [expr {$t_enable + 15.2 * $period_us + 0.7}]
 
 set control ".control\nsave v(clk_a) v(xanalog.xbias.nsrc)\nrun\n"
 append control "meas tran bias_early find v(xanalog.xbias.nsrc) at=${t_bias}u\n"
@@ -29,8 +30,7 @@ append control "meas tran bias_settled find v(xanalog.xbias.nsrc) at=${t_settle}
 append control "print bias_early bias_settled\n"
 append control "set wr_singlescale\nset wr_vecnames=0\nwrdata clock.txt v(clk_a)\n.endc\n"
 set pins [dict create rst_n {0 0 0.1 1} en [list 0 0 $t_enable 1] test {0 0} load {0 0} force_alt {0 0}]
-set period_deck [rcref::whole_deck "wake, kept code" $pins 0 $t_period_stop 1 $control]
-set period_deck [string map [list ".option reltol=2e-3 bypass=1" ".option method=gear"] $period_deck]
+set period_deck [rcref::whole_deck "wake, kept code" $pins 0 $t_period_stop 1 $control "method=gear klu"]
 
 set control ".control\nsave v(clk_a) v(bit_strobe_a) v(bit_out_a)\nrun\n"
 append control "set wr_singlescale\nset wr_vecnames=0\n"

@@ -38,7 +38,7 @@ proc rcref::pwl {points} {
 # Every logic output reaches the analog cells through a kit buffer, and
 # every pin the bench drives comes through 1 kohm into a kit buffer.
 # pins: dict of logic input -> list of {time_us level_0_or_1 ...}
-proc rcref::whole_deck {title pins code_in tstop_us tstep_ns extra} {
+proc rcref::whole_deck {title pins code_in tstop_us tstep_ns extra {options ""}} {
     variable root
     variable logic_in
     variable logic_out
@@ -116,9 +116,10 @@ proc rcref::whole_deck {title pins code_in tstop_us tstep_ns extra} {
             append deck "xbuf_$pin ${pin}_u 0 0 vddd vddd ${pin}_a sky130_fd_sc_hd__buf_2\n"
         }
     }
-    # Device bypass and a looser reltol roughly halve the CPU time of these
-    # long runs, whose figures are bit counts, edge times and averages.
-    append deck "\n.option reltol=2e-3 bypass=1\n"
+    # Device bypass, KLU and a loose reltol cut the CPU time of these long
+    # runs to about a third, and their bit counts and averages do not move.
+    # A bench that times single edges passes options of its own.
+    append deck "\n.option $options\n"
     append deck ".tran ${tstep_ns}n ${tstop_us}u 0 10n\n\n$extra\n.end\n"
     return $deck
 }
@@ -195,8 +196,29 @@ proc rcref::computed_null {dir} {
     return [square_null $rows [expr {0.6 * $f0}] [expr {1.6 * $f0}]]
 }
 
-# DCO alone at a list of codes {coarse fine}, one run; frequencies in Hz
+# DCO alone at a list of codes {coarse fine}; frequencies in Hz. The codes
+# are split over two runs that go at once.
 proc rcref::dco_frequencies {dir name codes} {
+    set half [expr {([llength $codes] + 1) / 2}]
+    set parts [list [lrange $codes 0 $half-1] [lrange $codes $half end]]
+    set jobs {}
+    set part_names {}
+    foreach part $parts suffix {a b} {
+        if {[llength $part] > 0} {
+            lappend jobs ${name}_$suffix [dco_deck $part]
+            lappend part_names $part
+        }
+    }
+    set frequencies {}
+    foreach log [spice_runs $dir $jobs] part $part_names {
+        for {set i 0} {$i < [llength $part]} {incr i} {
+            lappend frequencies [figure $log frequency$i]
+        }
+    }
+    return $frequencies
+}
+
+proc rcref::dco_deck {codes} {
     set vdd [corner_value vdd]
     set deck "* dco at [llength $codes] codes\n[spice_header]"
     append deck "vsupply vdda 0 $vdd\n"
@@ -227,12 +249,7 @@ proc rcref::dco_frequencies {dir name codes} {
         incr index
     }
     append deck ".endc\n.end\n"
-    set log [spice_run $dir $name $deck]
-    set frequencies {}
-    for {set i 0} {$i < [llength $codes]} {incr i} {
-        lappend frequencies [figure $log frequency$i]
-    }
-    return $frequencies
+    return $deck
 }
 
 # Code nearest a target frequency: coarse from a sweep at fine 32, then
