@@ -38,7 +38,7 @@ proc rcref::pwl {points} {
 # Every logic output reaches the analog cells through a kit buffer, and
 # every pin the bench drives comes through 1 kohm into a kit buffer.
 # pins: dict of logic input -> list of {time_us level_0_or_1 ...}
-proc rcref::whole_deck {title pins code_in tstop_us tstep_ns extra {options ""}} {
+proc rcref::whole_deck {title pins code_in tstop_us tstep_ns extra {options "reltol=5e-3 bypass=1 klu"}} {
     variable root
     variable logic_in
     variable logic_out
