@@ -38,7 +38,7 @@ proc rcref::pwl {points} {
 # Every logic output reaches the analog cells through a kit buffer, and
 # every pin the bench drives comes through 1 kohm into a kit buffer.
 # pins: dict of logic input -> list of {time_us level_0_or_1 ...}
-proc rcref::whole_deck {title pins code_in tstop_us tstep_ns extra {options "reltol=5e-3 bypass=1 klu"}} {
+proc rcref::whole_deck {title pins code_in tstop_us tstep_ns extra {options "reltol=2e-3 bypass=1 klu"}} {
     variable root
     variable logic_in
     variable logic_out
@@ -116,9 +116,10 @@ proc rcref::whole_deck {title pins code_in tstop_us tstep_ns extra {options "rel
             append deck "xbuf_$pin ${pin}_u 0 0 vddd vddd ${pin}_a sky130_fd_sc_hd__buf_2\n"
         }
     }
-    # Device bypass, KLU and a loose reltol cut the CPU time of these long
-    # runs to about a third, and their bit counts and averages do not move.
-    # A bench that times single edges passes options of its own.
+    # Device bypass and reltol = 2e-3 roughly halve the CPU time of these
+    # long runs. reltol also moves the ring's frequency, by +0.7 to +1.1%
+    # at 2e-3 and +2.2% at 5e-3 against the default, so a bench passes
+    # looser options only where its figures do not depend on the period.
     append deck "\n.option $options\n"
     append deck ".tran ${tstep_ns}n ${tstop_us}u 0 10n\n\n$extra\n.end\n"
     return $deck
