@@ -91,10 +91,14 @@ crossed: all build/crossed.toml
 	    signoff sim build/crossed.toml $$bench --corner ff_rchigh || status=1; \
 	 done; exit $$status; } 2>&1 | tee build/crossed.log
 
-# CPU time of a 2 us whole-circuit transient under several simulator settings
+# CPU time of a short whole-circuit transient under several simulator
+# settings at tt, for example make profile PROFILE_US=6 PROFILE_SETTINGS="before loose"
+PROFILE_US ?= 2
+PROFILE_SETTINGS ?=
+
 profile: all
 	@mkdir -p build
 	@printf '%s\n' 'include = "signoff/rcref.toml"' '' '[[bench]]' 'name = "profile"' \
-	    'command = "tclsh benches/profile.tcl"' 'cell = $(WHOLE_CELLS)' 'minutes = 60' \
+	    'command = "tclsh benches/profile.tcl $(PROFILE_US) $(PROFILE_SETTINGS)"' 'cell = $(WHOLE_CELLS)' 'minutes = 60' \
 	    > build/profile.toml
 	set -o pipefail; signoff sim build/profile.toml profile --corner tt 2>&1 | tee build/profile.log
