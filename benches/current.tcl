@@ -27,7 +27,13 @@ set control ".control\nsave i(vsupply_a) v(ana_en_a)\nrun\n"
 append control "meas tran supply avg i(vsupply_a) $window\n"
 append control "meas tran enable max v(ana_en_a) $window\n"
 append control "let current_ua = -supply * 1e6\nprint current_ua enable\n.endc\n"
-set deck [rcref::whole_deck "$mode current" $pins 512 $t_stop 1 $control "reltol=5e-3 bypass=1 klu"]
+# The disabled window holds no clock edge, so reltol = 5e-3 leaves its
+# average alone. It moved the enabled current by 0.8% at tt.
+if {$mode eq "enabled"} {
+    set deck [rcref::whole_deck "$mode current" $pins 512 $t_stop 1 $control]
+} else {
+    set deck [rcref::whole_deck "$mode current" $pins 512 $t_stop 1 $control "reltol=5e-3 bypass=1 klu"]
+}
 set deck [string map [list ".tran 1n ${t_stop}u 0 10n" ".tran 1n ${t_stop}u 0 200n"] $deck]
 set log [rcref::spice_run $dir current_$mode $deck]
 

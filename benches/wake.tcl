@@ -6,7 +6,8 @@
 #           periods scatter 1% under the faster settings.
 #   decisions: en rises, a code near 32 times the computed null is loaded in
 #           test mode, the loop is released and 16 decisions are read.
-#           reltol = 5e-3, which moves the ring 1.4% but not the count.
+#           reltol = 5e-3 moved the ones from 8 to 10 at tt, so this run
+#           keeps the default options.
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require rcref::bench
 
@@ -38,8 +39,7 @@ append control "set wr_singlescale\nset wr_vecnames=0\n"
 append control "wrdata early_clock.txt v(clk_a)\nwrdata bits.txt v(bit_strobe_a) v(bit_out_a)\n.endc\n"
 set pins [dict create rst_n {0 0 0.1 1} en [list 0 0 $t_enable 1] \
     test {0 0 0.05 1 0.9 0} load {0 0 0.6 1 0.8 0} force_alt {0 0}]
-set decision_deck [rcref::whole_deck "wake, code $code" $pins $code $t_decisions_stop 1 $control \
-    "reltol=5e-3 bypass=1 klu"]
+set decision_deck [rcref::whole_deck "wake, code $code" $pins $code $t_decisions_stop 1 $control]
 
 lassign [rcref::spice_runs $dir [list wake_period $period_deck wake_decisions $decision_deck]] log
 
