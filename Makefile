@@ -54,6 +54,7 @@ dr1:
 
 # DR-2: closed-loop wake at tt, ss and ff, from a configuration of its own
 # in build/ so that signoff run never picks it up
+WAKE_CORNERS ?= tt ss ff
 WHOLE_CELLS := ["rcref_bias", "rcref_driver", "rcref_bridge", "rcref_integrator", "rcref_latch", "rcref_dco", "sky130_fd_sc_hd__buf_2"]
 
 wake-closed-loop: all
@@ -63,7 +64,7 @@ wake-closed-loop: all
 	    '[[spec]]' 'name = "wake_closed_loop"' 'figure = "wake_closed_loop.code_shift"' 'min = -2' 'max = 2' \
 	    'unit = "codes"' 'about = "Code change over the first 8 drive periods after a closed-loop wake"' \
 	    > build/wake_closed_loop.toml
-	set -o pipefail; { status=0; for corner in tt ss ff; do \
+	set -o pipefail; { status=0; for corner in $(WAKE_CORNERS); do \
 	    signoff sim build/wake_closed_loop.toml wake_closed_loop --corner $$corner || status=1; \
 	 done; exit $$status; } 2>&1 | tee build/wake_closed_loop.log
 

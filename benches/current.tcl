@@ -28,9 +28,10 @@ append control "meas tran supply avg i(vsupply_a) $window\n"
 append control "meas tran enable max v(ana_en_a) $window\n"
 append control "let current_ua = -supply * 1e6\nprint current_ua enable\n.endc\n"
 # The disabled window holds no clock edge, so reltol = 5e-3 leaves its
-# average alone. It moved the enabled current by 0.8% at tt.
+# average alone. The enabled average moved by 0.8% under 5e-3 and by
+# 2.8% under KLU at tt, so that run keeps the older options.
 if {$mode eq "enabled"} {
-    set deck [rcref::whole_deck "$mode current" $pins 512 $t_stop 1 $control]
+    set deck [rcref::whole_deck "$mode current" $pins 512 $t_stop 1 $control "reltol=2e-3 bypass=1"]
 } else {
     set deck [rcref::whole_deck "$mode current" $pins 512 $t_stop 1 $control "reltol=5e-3 bypass=1 klu"]
 }

@@ -101,6 +101,14 @@ make          # builds the logic image for ngspice's d_cosim
 make check    # measurement and logic tests, then signoff run on each configuration
 ```
 
+Records outside CI, with their figures in doc/:
+
+```
+make wake-closed-loop   # closed-loop wake at tt, ss and ff (doc/wake-closed-loop.rst)
+make crossed            # each block's shortest bench at crossed corners (doc/crossed-corners.rst)
+make profile            # CPU time of a short whole-circuit run under several settings (doc/ci-time.rst)
+```
+
 `make check` is what continuous integration runs (.ci/run). It needs
 ngspice 45 with d_cosim, Icarus Verilog 13, tclsh 8.6 and the sky130A PDK
 under $PDK_ROOT.
