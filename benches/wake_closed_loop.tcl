@@ -45,7 +45,9 @@ foreach phase {a b} t_fall $falls {
     append precharge "xpre_n xanalog.on pre_n 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
 
     set control ".control\nsave $vectors v(xanalog.op) v(xanalog.on)\nrun\n"
-    append control "meas tran cint_v find v(xanalog.op)-v(xanalog.on) at=${t_release}u\nprint cint_v\n"
+    append control "meas tran op_v find v(xanalog.op) at=${t_release}u\n"
+    append control "meas tran on_v find v(xanalog.on) at=${t_release}u\n"
+    append control "let cint_v = op_v - on_v\nprint cint_v\n"
     append control "set wr_singlescale\nset wr_vecnames=0\nwrdata code_$phase.txt $vectors\n.endc\n"
     set deck [rcref::whole_deck "closed-loop wake, phase $phase, code $code" $pins $code $t_stop 1 "$precharge$control"]
     lappend jobs wake_closed_loop_$phase $deck
