@@ -42,8 +42,10 @@ signoff/pending.
      - tests/ctrl_wake_tb.sv stops the clock with en low at five counter
        phases and checks run, the kept code, rst_int and the hold (make
        test). The wake bench wakes the whole circuit from its disabled state.
-       The closed-loop wake with Cint precharged to a rail is not built yet
-       (pending ``dr2_closed_loop_wake``).
+       ``make wake-closed-loop`` wakes the whole circuit in closed-loop
+       mode with Cint precharged to the rails and en falling at two counter
+       phases, and held the code within 1 of the kept code at tt (ss and ff
+       pending as ``dr2_closed_loop_wake``).
    * - DR-3
      - The 10-bit code drops about 2.4% at every coarse boundary.
      - medium

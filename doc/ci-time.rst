@@ -1,0 +1,154 @@
+Whole-circuit run time
+======================
+
+The whole-circuit benches simulate rcref_analog on transistors with
+rcref_ctrl in d_cosim, at about 3000 circuit equations. Their CPU time is
+spent in device evaluation (about 60% of the transient time) and in Newton
+iterations, of which there are about eight per accepted time point, and a
+third of all time points are rejected. The ring's edges set the time step
+whatever the step cap, and the choice of reltol sets most of the cost.
+
+Profile
+-------
+
+A 2 us transient at tt, built as the production test's high run (code 600)
+and cut short, was run under the settings below, two at a time, on a
+machine shared with other simulations. The deck is the one that
+``make profile`` builds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Options
+     - CPU s
+     - Accepted points
+     - Rejected points
+   * - In use before
+     - reltol = 2e-3, bypass
+     - 36.6
+     - 2622
+     - 1208
+   * - KLU
+     - reltol = 2e-3, bypass, KLU
+     - 33.5
+     - 2836
+     - 1314
+   * - Loose
+     - reltol = 5e-3, bypass, KLU
+     - 14.3
+     - 1304
+     - 465
+   * - Default reltol
+     - reltol = 1e-3, bypass
+     - 63.2
+     - 3883
+     - 1739
+   * - No bypass
+     - reltol = 2e-3
+     - 74.8
+     - 2834
+     - 1296
+   * - Gear
+     - reltol = 2e-3, bypass, gear
+     - 66.0
+     - 4366
+     - 1963
+   * - No step cap
+     - reltol = 2e-3, bypass, no 10 ns cap
+     - 41.6
+     - 3232
+     - 763
+   * - 5 ns step cap
+     - reltol = 2e-3, bypass, KLU, 5 ns cap
+     - 28.9
+     - 2762
+     - 1277
+
+The step cap does not pay, because the ring's edges come every 10 ns or
+so. Device bypass and reltol matter most, and reltol = 5e-3 is 2.5 times
+faster than 2e-3 over a 6 us run as well (48.7 against 121.3 CPU s).
+reltol also moves the ring, however. Over 6 us at tt the mean clock was
+15.84 MHz at 2e-3 and 16.07 MHz at 5e-3, and 16.17 MHz at 5e-3 without
+bypass, so the shift comes from reltol and not from bypass. A production-test
+run at tt with the options left at ngspice's defaults read offsets of +9.66%
+and -10.24%, against +10.40% and -9.15% at 2e-3. A bench whose figure
+depends on the clock period therefore keeps 2e-3, and looser options are
+used only where a run showed that the figure stays put.
+
+Settings and timelines
+----------------------
+
+Each bench keeps the whole circuit and its stimulus. What changed:
+
+- KLU in every whole-circuit deck.
+- The production test ends 0.45 us and a fifth of a period after the last
+  strobe it needs (10.2 drive periods after 1 us, against 11.5). Its DCO
+  sweep runs as two decks at once.
+- The wake bench's decision run ends 0.7 us and a fifth of a period after
+  the 16th strobe (15.2 periods after enable, against 18). Its period run
+  keeps gear integration without bypass, with KLU added.
+- The disabled current uses reltol = 5e-3. It moved the wake bench's count
+  of ones from 8 to 10 and the enabled current by 0.8% at tt, so those two
+  runs keep 2e-3.
+- The enabled current keeps its older options without KLU, because KLU
+  alone moved its average from 87.79 to 85.29 uA at tt. The average over
+  7.5 us is that sensitive to the time steps, with its 200 ns step cap.
+
+The count of ones in the wake bench moves by one under any change of the
+time steps, because the loaded code sits near the null. It read 8 before
+and 9 after, within the row's 1 to 15. The disabled current at ff, where
+its row applies, read 0.5077 uA under reltol = 5e-3 (``signoff sim
+signoff/rcref.toml disabled_current --corner ff``), against 0.5075 uA in
+the last clean-clone CI run.
+
+Results at tt
+-------------
+
+CPU minutes are user time of ``signoff sim signoff/rcref.toml BENCH --corner
+tt``, measured with other simulations running on the machine, before and
+after the changes above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU min before
+     - CPU min after
+     - Wall min before
+     - Wall min after
+     - Figures before
+     - Figures after
+   * - prodtest
+     - 19.7
+     - 14.6
+     - 11.3
+     - 7.8
+     - means 0.75 and 0.375, offsets +10.40% and -9.15%
+     - means 0.75 and 0.375, offsets +10.43% and -9.07%
+   * - wake
+     - 21.8
+     - 16.0
+     - 16.8
+     - 10.6
+     - bias error 0.104%, period error 0.150%, 8 ones
+     - bias error 0.104%, period error 0.163%, 9 ones
+   * - enabled_current
+     - 5.0
+     - 5.0
+     - 5.0
+     - 5.0
+     - 87.79 uA
+     - 87.79 uA (same deck)
+   * - disabled_current
+     - 1.9
+     - 0.7
+     - 1.9
+     - 0.7
+     - 0.00307 uA
+     - 0.00306 uA
+
+The sum at tt falls from 48.4 to 36.3 CPU minutes, a quarter less, and
+the longest bench at tt from 16.8 to 10.6 minutes of wall time. That is short of what CI needs, because the only large saving
+measured, reltol = 5e-3, moves the ring's frequency by more than the
+production test and the wake bench can take.
