@@ -1,0 +1,223 @@
+Crossed corners
+===============
+
+The locked corners pair slow transistors with the low supply and cold, and
+fast transistors with the high supply and hot, and move the passives with
+the transistors. ``make crossed`` runs each block's shortest bench once at
+the crossings that the specification's ranges also allow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - res_high_po and MIM
+   * - ss 1.98 V
+     - ss
+     - 1.98 V
+     - -40 C
+     - high
+   * - ff 1.62 V
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ss_rclow
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_rchigh
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+
+The first two are ``signoff sim signoff/rcref.toml BENCH --corner ss --at
+vdd=1.98`` and ``--corner ff --at vdd=1.62`` (with vddd at the same value
+where the bench uses it). The last two come from build/crossed.toml, a
+copy of the configuration with these two corners and no locked limits,
+which the target writes at make time. Figures below are from ``make
+crossed CROSSED_BENCHES="bias driver bridge_ac ota_gain boosters cmfb
+latch"``, run once. Limits are those of the rows where a row exists.
+
+Bias
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss 1.98 V
+     - ff 1.62 V
+     - ss_rclow
+     - ff_rchigh
+   * - Bias current (uA)
+     - 1.515
+     - 2.688
+     - 1.988
+     - 2.016
+   * - Start-up to 5% (us)
+     - 0.21
+     - 0.24
+     - 0.20
+     - 0.20
+   * - Error 5 us after a dip to 1.0 V (%, at most 5)
+     - 0.0002
+     - 0.008
+     - 0.008
+     - 0.0002
+   * - Error 5 us after a dip to 0.4 V (%, at most 5)
+     - 0.0002
+     - 0.011
+     - 0.044
+     - 0.0002
+   * - Start-up branch current (nA, at most 100)
+     - 6.6
+     - 0.67
+     - 0.10
+     - 81.1
+   * - Disabled current of the cell (nA)
+     - 0.036
+     - 1.46
+     - 0.030
+     - 1.93
+
+Every bias row is met. The start-up branch draws 81 nA at ff_rchigh, the
+least margin of any corner, because high res_high_po lowers the core
+current and with it the voltage across the PMOS mirror, so pdiode sits
+higher on the stack's gates.
+
+Driver
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss 1.98 V
+     - ff 1.62 V
+     - ss_rclow
+     - ff_rchigh
+   * - Output resistance (ohm, under 150)
+     - 60.7
+     - 78.1
+     - 83.6
+     - 70.0
+   * - Skew (ns)
+     - 0.045
+     - 0.036
+     - 0.053
+     - 0.038
+   * - Supply current (uA)
+     - 15.2
+     - 12.8
+     - 12.4
+     - 16.2
+
+Bridge
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss 1.98 V
+     - ff 1.62 V
+     - ss_rclow
+     - ff_rchigh
+   * - Null of the .ac (kHz)
+     - 397.7
+     - 621.1
+     - 671.2
+     - 368.0
+   * - Gain at the null
+     - 0.02056
+     - 0.02058
+     - 0.02056
+     - 0.02058
+
+With the passives crossed against the transistors the null spans 368 to
+671 kHz, so the loop needs the DCO from 11.8 to 21.5 MHz. The DCO's own
+RC tracks the bridge, which the crossed DCO run would show.
+
+Integrator
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss 1.98 V
+     - ff 1.62 V
+     - ss_rclow
+     - ff_rchigh
+   * - OTA gain, least over ±0.3 V (dB, at least 80)
+     - 108.7
+     - 101.2
+     - 104.8
+     - 102.8
+   * - NMOS-cascode booster phase margin (deg, at least 55)
+     - 84.8
+     - 83.4
+     - 83.6
+     - 84.5
+   * - PMOS-cascode booster phase margin (deg, at least 55)
+     - 78.3
+     - 77.1
+     - 76.3
+     - 79.3
+   * - Common-mode loop phase margin (deg, at least 45)
+     - 87.0
+     - 85.7
+     - 86.0
+     - 86.8
+
+Latch
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss 1.98 V
+     - ff 1.62 V
+     - ss_rclow
+     - ff_rchigh
+   * - Resolution time (ns)
+     - 1.81
+     - 0.76
+     - 2.17
+     - 0.77
+   * - Offset check passed
+     - yes
+     - yes
+     - yes
+     - yes
+
+DCO
+---
+
+The dco bench takes about 7 CPU minutes a corner, and was run at one
+crossing alone (``signoff sim signoff/rcref.toml dco --corner ss --at
+vdd=1.98 --at vddd=1.98``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss 1.98 V
+   * - Fine span in coarse steps (at least 1.5)
+     - 1.926
+   * - Largest fine step (%, at most 0.15)
+     - 0.1502, missed
+   * - Range (MHz)
+     - 10.0 to 17.9
+
+At ss with 1.98 V the largest fine step is 0.1502%, just over the row's
+0.15%, so the DCO misses a row there that it meets at every locked corner.
+The null at this crossing (397.7 kHz, 12.7 MHz for the loop) lies inside
+the range. ff 1.62 V, ss_rclow and ff_rchigh are not run yet for the DCO,
+and the null is not run at any crossing.
