@@ -13,8 +13,10 @@ Profile
 
 A 2 us transient at tt, built as the production test's high run (code 600)
 and cut short, was run under the settings below, two at a time, on a
-machine shared with other simulations. The deck is the one that
-``make profile`` builds.
+machine shared with other simulations. The decks are those that ``make
+profile`` builds (``make profile PROFILE_US=6 PROFILE_SETTINGS="before
+loose loose_exact"`` for the 6 us runs below), run one by one with ngspice
+from a scratch folder.
 
 .. list-table::
    :header-rows: 1
