@@ -83,7 +83,7 @@ Settings and timelines
 
 Each bench keeps the whole circuit and its stimulus. What changed:
 
-- KLU in every whole-circuit deck.
+- KLU in every whole-circuit deck but the enabled current's.
 - The production test ends 0.45 us and a fifth of a period after the last
   strobe it needs (10.2 drive periods after 1 us, against 11.5). Its DCO
   sweep runs as two decks at once.
