@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all test check signoff clean dr1 offsets mismatch layout picture
+.PHONY: all test check signoff clean dr1 offsets mismatch layout picture wake-closed-loop crossed profile
 
 all: build/rcref_ctrl.vvp layout
 
@@ -71,7 +71,7 @@ dr1:
 # a copy of the project (tests/cases/offsets); the plain run comes first
 OFFSETS := $(basename $(notdir $(wildcard tests/cases/offsets/*.patch)))
 offsets:
-	rm -rf build/offsets && mkdir -p build/offsets
+	rm -rf build/offsets build/offsets.log && mkdir -p build/offsets
 	for name in none $(OFFSETS); do \
 	    mkdir -p build/offsets/$$name; \
 	    git ls-files | tar -cf - -T - | tar -xf - -C build/offsets/$$name; \
@@ -86,3 +86,55 @@ offsets:
 # null at tt over 20 fixed mismatch seeds, extracted core
 mismatch: all
 	signoff sim signoff/rcref.toml null --corner tt --samples 20 2>&1 | tee build/mismatch.log
+
+# DR-2: closed-loop wake at tt, ss and ff, from a configuration of its own
+# in build/ so that signoff run never picks it up
+WAKE_CORNERS ?= tt ss ff
+WHOLE_CELLS := ["rcref_bias", "rcref_driver", "rcref_bridge", "rcref_integrator", "rcref_latch", "rcref_dco", "sky130_fd_sc_hd__buf_2"]
+
+wake-closed-loop: all
+	@mkdir -p build
+	@printf '%s\n' 'include = "signoff/rcref.toml"' '' '[[bench]]' 'name = "wake_closed_loop"' \
+	    'command = "tclsh benches/wake_closed_loop.tcl"' 'cell = $(WHOLE_CELLS)' 'minutes = 90' '' \
+	    '[[spec]]' 'name = "wake_closed_loop"' 'figure = "wake_closed_loop.code_shift"' 'min = -2' 'max = 2' \
+	    'unit = "codes"' 'about = "Code change over the first 8 drive periods after a closed-loop wake"' \
+	    > build/wake_closed_loop.toml
+	set -o pipefail; { status=0; for corner in $(WAKE_CORNERS); do \
+	    signoff sim build/wake_closed_loop.toml wake_closed_loop --corner $$corner || status=1; \
+	 done; exit $$status; } 2>&1 | tee build/wake_closed_loop.log
+
+# Crossed corners outside CI: each block's shortest bench at ss with 1.98 V,
+# ff with 1.62 V, and the passives against the transistors from a copy of
+# the configuration in build/ with two corners of its own. The null runs last.
+CROSSED_BENCHES ?= bias driver bridge_ac ota_gain boosters cmfb latch dco null
+
+build/crossed.toml: signoff/rcref.toml signoff/rcref.limits.toml
+	@mkdir -p build
+	@{ printf '%s\n' 'kind = "models"' 'kit = "sky130"' '' '[models]' \
+	    'no_liberty = "crossed corners of the schematic benches, outside sign-off"' '' \
+	    '[[corner]]' 'name = "ss_rclow"' 'process = "ss"' 'vdd = 1.62' 'temp = -40' 'res = "low"' 'cap = "low"' 'params = {vddd = 1.62}' '' \
+	    '[[corner]]' 'name = "ff_rchigh"' 'process = "ff"' 'vdd = 1.98' 'temp = 85' 'res = "high"' 'cap = "high"' 'params = {vddd = 1.98}' ''; \
+	  sed -e '/^include = /d' signoff/rcref.toml; } > $@
+
+crossed: all build/crossed.toml
+	@set -o pipefail; { status=0; for bench in $(CROSSED_BENCHES); do \
+	    high="--at vdd=1.98"; low="--at vdd=1.62"; \
+	    if grep -qs vddd benches/$$bench.sp benches/$$bench.tcl; then \
+	        high="$$high --at vddd=1.98"; low="$$low --at vddd=1.62"; fi; \
+	    signoff sim signoff/rcref.toml $$bench --corner ss $$high || status=1; \
+	    signoff sim signoff/rcref.toml $$bench --corner ff $$low || status=1; \
+	    signoff sim build/crossed.toml $$bench --corner ss_rclow || status=1; \
+	    signoff sim build/crossed.toml $$bench --corner ff_rchigh || status=1; \
+	 done; exit $$status; } 2>&1 | tee build/crossed.log
+
+# CPU time of a short whole-circuit transient under several simulator
+# settings at tt, for example make profile PROFILE_US=6 PROFILE_SETTINGS="before loose"
+PROFILE_US ?= 2
+PROFILE_SETTINGS ?=
+
+profile: all
+	@mkdir -p build
+	@printf '%s\n' 'include = "signoff/rcref.toml"' '' '[[bench]]' 'name = "profile"' \
+	    'command = "tclsh benches/profile.tcl $(PROFILE_US) $(PROFILE_SETTINGS)"' 'cell = $(WHOLE_CELLS)' 'minutes = 60' \
+	    > build/profile.toml
+	set -o pipefail; signoff sim build/profile.toml profile --corner tt 2>&1 | tee build/profile.log

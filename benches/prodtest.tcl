@@ -9,16 +9,19 @@ set dir $env(SIGNOFF_DIR)
 set null [rcref::computed_null $dir]
 set targets [list [expr {1.1 * 32 * $null}] [expr {0.9 * 32 * $null}]]
 set codes [rcref::dco_search $dir $targets]
+set reached {}
 puts "null_khz = [expr {$null / 1e3}]"
 
 # Timeline in us: reset, test and enable, a load at 0.6 us, then the
 # integrator reset period, one decision that still holds the reset, and
-# the eight counted decisions.
+# the eight counted decisions. The first strobe comes near 0.55 us and the
+# last one needed ten periods later, so the run ends 0.45 us and a fifth
+# of a period after it.
 # both runs at once
 set jobs {}
 foreach label {high low} code $codes target $targets {
     set period_us [expr {32e6 / $target}]
-    set stop [expr {1.0 + 11.5 * $period_us}]
+    set stop [expr {1.0 + 10.2 * $period_us}]
     set pins [dict create \
         rst_n {0 0 0.1 1} \
         test {0 0 0.1 1} \
@@ -73,4 +76,10 @@ foreach label {high low} code $codes {
     puts "mean_$label = [rcref::bit_mean $counted]"
     puts "offset_${label}_pct = [expr {100.0 * ($frequency / (32 * $null) - 1)}]"
     puts "code_$label = $code"
+    dict set reached $label $frequency
+}
+
+# each code must have reached 8 to 12% from 32 times the null
+foreach label {high low} {
+    rcref::test_offset_pct $label [dict get $reached $label] $null
 }

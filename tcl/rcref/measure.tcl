@@ -2,7 +2,8 @@ package provide rcref::measure 1.0
 
 namespace eval rcref {
     namespace export read_columns harmonic_sum square_null zero_crossing \
-        bit_mean period_error_pct worst_abs figure
+        bit_mean period_error_pct worst_abs figure test_offset_pct \
+        bank_code wake_code_shift
 }
 
 # numeric table from ngspice wrdata or a hand-written case
@@ -194,4 +195,74 @@ proc rcref::figure {log name} {
         error "no figure $name in the log"
     }
     return $value
+}
+
+# Offset of a production-test code from 32 times the null, in percent. The
+# high code must land +8 to +12% and the low code -12 to -8%, because a
+# code search clamped at an end of the range still splits the means.
+proc rcref::test_offset_pct {side frequency null} {
+    foreach {name value} [list frequency $frequency null $null] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name is not a positive number: $value"
+        }
+    }
+    switch -- $side {
+        high {set low 8.0; set high 12.0}
+        low {set low -12.0; set high -8.0}
+        default {error "side must be high or low: $side"}
+    }
+    set offset [expr {100.0 * ($frequency / (32.0 * $null) - 1)}]
+    if {$offset < $low || $offset > $high} {
+        error "the $side code reached [format %.3f $offset]%, outside $low to $high%"
+    }
+    return $offset
+}
+
+# code on the DCO banks from ten voltages, most significant first
+proc rcref::bank_code {levels threshold} {
+    if {[llength $levels] != 10} {
+        error "expected 10 bank lines, found [llength $levels]"
+    }
+    set code 0
+    foreach v $levels {
+        if {![string is double -strict $v]} {
+            error "not a number: $v"
+        }
+        set code [expr {2 * $code + ($v >= $threshold ? 1 : 0)}]
+    }
+    return $code
+}
+
+# Largest code change after a wake, sign kept. rows are {t strobe c3..c0
+# f5..f0}. The code before is the last one at or before t_sleep, and the
+# code after is read at each of the first count strobes after t_wake.
+proc rcref::wake_code_shift {rows threshold t_sleep t_wake count} {
+    if {!($t_sleep < $t_wake)} {
+        error "sleep at $t_sleep does not precede wake at $t_wake"
+    }
+    set before ""
+    set shifts {}
+    set previous_strobe ""
+    foreach row $rows {
+        if {[llength $row] != 12} {
+            error "expected 12 columns, found [llength $row]"
+        }
+        set t [lindex $row 0]
+        set strobe [lindex $row 1]
+        set code [bank_code [lrange $row 2 end] $threshold]
+        if {$t <= $t_sleep} {
+            set before $code
+        } elseif {$t > $t_wake && $previous_strobe ne "" && $previous_strobe < $threshold
+                && $strobe >= $threshold && [llength $shifts] < $count} {
+            lappend shifts [expr {$code - $before}]
+        }
+        set previous_strobe $strobe
+    }
+    if {$before eq ""} {
+        error "no code before $t_sleep"
+    }
+    if {[llength $shifts] < $count} {
+        error "only [llength $shifts] strobes after wake, $count needed"
+    }
+    return [worst_abs $shifts]
 }
