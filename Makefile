@@ -17,11 +17,17 @@ build/ctrl_wake_tb.vvp: rtl/rcref_ctrl.sv tests/ctrl_wake_tb.sv
 	@mkdir -p build
 	$(IVERILOG) -g2012 -o $@ -s ctrl_wake_tb $^
 
-# Tcl measurement tests, then the disable and wake test of the logic
-test: build/ctrl_wake_tb.vvp
+build/ctrl_loop_tb.vvp: rtl/rcref_ctrl.sv tests/ctrl_loop_tb.sv
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o $@ -s ctrl_loop_tb $^
+
+# Tcl measurement tests, then the logic tests
+test: build/ctrl_wake_tb.vvp build/ctrl_loop_tb.vvp
 	tclsh tests/all.tcl
 	$(VVP) -n build/ctrl_wake_tb.vvp | tee build/ctrl_wake_tb.log
 	@grep -q ' passed, 0 failed' build/ctrl_wake_tb.log
+	$(VVP) -n build/ctrl_loop_tb.vvp | tee build/ctrl_loop_tb.log
+	@grep -q ' passed, 0 failed' build/ctrl_loop_tb.log
 
 # signoff on every configuration; PASS or OPEN (all open items pending) passes
 signoff: all

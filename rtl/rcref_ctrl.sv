@@ -141,7 +141,11 @@ module rcref_ctrl (
         end
 
     // integrator reset: the first period after wake, test entry or a load
-    logic reset_next;
+    // A request seen at n = 31 goes straight to rst_int, because the period
+    // end clears reset_next on that same edge.
+    logic reset_next, reset_request;
+    assign reset_request = (test_s && !test_seen) || (load_s && !load_seen);
+
     always_ff @(posedge clk or negedge rst_s_n)
         if (!rst_s_n) begin
             reset_next <= 1'b0;
@@ -149,13 +153,11 @@ module rcref_ctrl (
         end else if (starting) begin
             reset_next <= 1'b0;
             rst_int <= 1'b1;
-        end else begin
-            if ((test_s && !test_seen) || (load_s && !load_seen))
-                reset_next <= 1'b1;
-            if (active && period_end) begin
-                rst_int <= reset_next;
-                reset_next <= 1'b0;
-            end
+        end else if (active && period_end) begin
+            rst_int <= reset_next || reset_request;
+            reset_next <= 1'b0;
+        end else if (reset_request) begin
+            reset_next <= 1'b1;
         end
 
     // Drive and chopper outputs lead by two counts: one for this register
