@@ -167,4 +167,85 @@ test figure-missing {a figure the log lacks fails} -body {
     rcref::figure "mean_low = \n" mean_low
 } -returnCodes error -match glob -result {no figure*}
 
+test crossings-known {both edges of a triangle, interpolated} -body {
+    set rows {{0 0} {10 1} {20 0} {30 1} {40 0}}
+    lassign [rcref::crossings $rows 0.25] rising falling
+    list $rising $falling
+} -result {{2.5 22.5} {17.5 37.5}}
+
+test crossings-garbled {a row without two fields fails} -body {
+    rcref::crossings {{0 0} {10} {20 0}} 0.5
+} -returnCodes error -match glob -result {not a time and a value*}
+
+test crossings-order {time running back fails} -body {
+    rcref::crossings {{0 0} {10 1} {5 0}} 0.5
+} -returnCodes error -match glob -result {time out of order*}
+
+test shortest-known {a runt cycle after t_from} -body {
+    rcref::shortest_cycle {0 60 120 127 180 240} 50
+} -result 7
+
+test shortest-from {a short cycle ending before t_from is left out} -body {
+    rcref::shortest_cycle {0 5 65 125 185 240} 50
+} -result 55
+
+test shortest-order {the shortest of two, in both orders} -body {
+    list [rcref::shortest_cycle {0 60 110 170 200 260} 0] [rcref::shortest_cycle {0 30 90 140 200 260} 0]
+} -result {30 30}
+
+test shortest-unordered {edges out of order fail} -body {
+    rcref::shortest_cycle {0 60 50 120} 0
+} -returnCodes error -match glob -result {edges out of order*}
+
+test shortest-none {no cycle after t_from fails} -body {
+    rcref::shortest_cycle {0 60 120} 200
+} -returnCodes error -match glob -result {no cycle ends*}
+
+test mean-period-known {three cycles inside the window} -body {
+    rcref::mean_period {0 50 110 170 230 290} 100 240
+} -result 60.0
+
+test mean-period-few {a window with one edge fails} -body {
+    rcref::mean_period {0 60 120} 50 100
+} -returnCodes error -match glob -result {fewer than two edges*}
+
+# frequencies exp(c * coarse + k * fine) over 16 coarse and 64 fine codes
+proc code_table {coarse fine {bent_code ""} {bent 0.0}} {
+    set table {}
+    for {set c 0} {$c < 16} {incr c} {
+        for {set k 0} {$k < 64} {incr k} {
+            set f [expr {16e6 * exp($c * $coarse + $k * $fine)}]
+            if {"$c,$k" eq $bent_code} {
+                set f [expr {$f * (1 + $bent)}]
+            }
+            dict set table $c,$k $f
+        }
+    }
+    return $table
+}
+
+test recentre-matched {a shift equal to the ratio jumps nothing} -body {
+    format %.6f [rcref::recentre_jump_pct [code_table 0.036 0.001] 36 56 7]
+} -result 0.000000
+
+test recentre-known {two fine codes of mismatch} -body {
+    format %.4f [rcref::recentre_jump_pct [code_table 0.036 0.001] 38 56 7]
+} -result 0.2002
+
+test recentre-worst {the worst jump, up or down, in both orders} -body {
+    list [format %.3f [rcref::recentre_jump_pct [code_table 0.036 0.001 4,20 0.003] 36 56 7]] \
+        [format %.3f [rcref::recentre_jump_pct [code_table 0.036 0.001 9,43 0.003] 36 56 7]] \
+        [format %.3f [rcref::recentre_jump_pct [code_table 0.036 0.001 9,43 -0.001] 36 56 7]]
+} -result {0.300 0.300 0.100}
+
+test recentre-missing {a code the table lacks fails} -body {
+    rcref::recentre_jump_pct [dict remove [code_table 0.036 0.001] 15,18] 38 56 7
+} -returnCodes error -match glob -result {no frequency at code 15,18}
+
+test recentre-garbled {a frequency that is not a number fails} -body {
+    list [catch {rcref::recentre_jump_pct [dict replace [code_table 0.036 0.001] 3,56 nan] 38 56 7} message] \
+        [string match {not a frequency*} $message] \
+        [catch {rcref::recentre_jump_pct [dict replace [code_table 0.036 0.001] 3,56 x] 38 56 7}]
+} -result {1 1 1}
+
 cleanupTests

@@ -264,3 +264,56 @@ proc rcref::dco_search {dir targets} {
     }
     return $codes
 }
+
+# DCO alone as the dco benches drive it: enable at 10 ns through a kit
+# buffer, each code pin from a source through 1 kohm, a kit buffer and
+# 20 fF on clk. control holds the .control lines.
+proc rcref::dco_deck {title options control} {
+    set vdd [corner_value vdd]
+    set vddd [corner_value vddd]
+    set deck "* $title\n[spice_header]"
+    if {$options ne ""} {
+        append deck ".options $options\n"
+    }
+    append deck "\nvsupply vdda 0 $vdd\nvlogic vddd 0 $vddd\n\n"
+    append deck "ven en_s 0 pwl(0 0 10n 0 10.2n $vddd)\n"
+    append deck "ren en_s en_r 1k\nxben en_r 0 0 vddd vddd en sky130_fd_sc_hd__buf_2\n"
+    foreach pin {c3 c2 c1 c0 f5 f4 f3 f2 f1 f0} {
+        append deck "v$pin ${pin}_s 0 pwl(0 0 1 0)\nr$pin ${pin}_s $pin 1k\n"
+    }
+    append deck "\nxdut vdda 0 en c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 clk rcref_dco\n"
+    append deck "xload clk 0 0 vddd vddd clk_l sky130_fd_sc_hd__buf_2\ncload clk 0 20f\n\n"
+    append deck ".control\n$control.endc\n.end\n"
+    return $deck
+}
+
+# alter lines that set the code pins to {coarse fine}, or move them from
+# that code to {to_coarse to_fine} over 0.2 ns at t_change
+proc rcref::dco_code {coarse fine {to_coarse ""} {to_fine ""} {t_change 0}} {
+    set vddd [corner_value vddd]
+    if {$to_coarse eq ""} {
+        set to_coarse $coarse
+        set to_fine $fine
+    }
+    foreach {c f} [list $coarse $fine $to_coarse $to_fine] {
+        if {![string is integer -strict $c] || ![string is integer -strict $f]
+                || $c < 0 || $c > 15 || $f < 0 || $f > 63} {
+            error "no code $c,$f"
+        }
+    }
+    set word [expr {($coarse << 6) | $fine}]
+    set to_word [expr {($to_coarse << 6) | $to_fine}]
+    set lines ""
+    set bit 9
+    foreach pin {c3 c2 c1 c0 f5 f4 f3 f2 f1 f0} {
+        set v0 [expr {($word >> $bit) & 1 ? $vddd : 0}]
+        set v1 [expr {($to_word >> $bit) & 1 ? $vddd : 0}]
+        if {$v0 == $v1} {
+            append lines "alter @v$pin\[pwl\] = \[ 0 $v0 1 $v0 \]\n"
+        } else {
+            append lines "alter @v$pin\[pwl\] = \[ 0 $v0 $t_change $v0 [expr {$t_change + 0.2e-9}] $v1 \]\n"
+        }
+        incr bit -1
+    }
+    return $lines
+}

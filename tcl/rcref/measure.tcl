@@ -2,7 +2,8 @@ package provide rcref::measure 1.0
 
 namespace eval rcref {
     namespace export read_columns harmonic_sum square_null zero_crossing \
-        bit_mean period_error_pct worst_abs figure
+        bit_mean period_error_pct worst_abs figure crossings shortest_cycle \
+        mean_period recentre_jump_pct
 }
 
 # numeric table from ngspice wrdata or a hand-written case
@@ -194,4 +195,104 @@ proc rcref::figure {log name} {
         error "no figure $name in the log"
     }
     return $value
+}
+
+# rising and falling crossings of level in a table {t v}
+proc rcref::crossings {rows level} {
+    set rising {}
+    set falling {}
+    set previous ""
+    foreach row $rows {
+        if {[llength $row] != 2} {
+            error "not a time and a value: $row"
+        }
+        lassign $row t v
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            if {$t <= $t0} {
+                error "time out of order at $t"
+            }
+            if {$v0 < $level && $v >= $level} {
+                lappend rising [expr {$t0 + ($level - $v0) * ($t - $t0) / ($v - $v0)}]
+            } elseif {$v0 >= $level && $v < $level} {
+                lappend falling [expr {$t0 + ($level - $v0) * ($t - $t0) / ($v - $v0)}]
+            }
+        }
+        set previous $row
+    }
+    return [list $rising $falling]
+}
+
+# shortest interval between neighbouring edges that ends after t_from
+proc rcref::shortest_cycle {edges t_from} {
+    set shortest ""
+    set previous ""
+    foreach t $edges {
+        if {$previous ne ""} {
+            if {$t <= $previous} {
+                error "edges out of order at $t"
+            }
+            if {$t > $t_from && ($shortest eq "" || $t - $previous < $shortest)} {
+                set shortest [expr {$t - $previous}]
+            }
+        }
+        set previous $t
+    }
+    if {$shortest eq ""} {
+        error "no cycle ends after $t_from"
+    }
+    return $shortest
+}
+
+# mean period over the edges that lie from t_start to t_end
+proc rcref::mean_period {edges t_start t_end} {
+    set inside {}
+    foreach t $edges {
+        if {$t >= $t_start && $t <= $t_end} {
+            lappend inside $t
+        }
+    }
+    if {[llength $inside] < 2} {
+        error "fewer than two edges from $t_start to $t_end"
+    }
+    set first [lindex $inside 0]
+    set last [lindex $inside end]
+    if {$last <= $first} {
+        error "edges out of order from $t_start to $t_end"
+    }
+    return [expr {($last - $first) / ([llength $inside] - 1.0)}]
+}
+
+# Largest frequency jump of a coarse re-centre, in percent. frequency is a
+# dict keyed "coarse,fine". Going up, the loop wants (c, high) and gets
+# (c + 1, high - shift); going down it wants (c, low) and gets
+# (c - 1, low + shift).
+proc rcref::recentre_jump_pct {frequency shift high low {top 15}} {
+    set worst ""
+    for {set coarse 0} {$coarse <= $top} {incr coarse} {
+        set pairs {}
+        if {$coarse < $top} {
+            lappend pairs [list $coarse $high [expr {$coarse + 1}] [expr {$high - $shift}]]
+        }
+        if {$coarse > 0} {
+            lappend pairs [list $coarse $low [expr {$coarse - 1}] [expr {$low + $shift}]]
+        }
+        foreach pair $pairs {
+            lassign $pair c_want f_want c_got f_got
+            foreach key [list $c_want,$f_want $c_got,$f_got] {
+                if {![dict exists $frequency $key]} {
+                    error "no frequency at code $key"
+                }
+                set value [dict get $frequency $key]
+                if {![string is double -strict $value] || [catch {expr {$value > 0}} positive] || !$positive} {
+                    error "not a frequency at code $key: $value"
+                }
+            }
+            set jump [expr {100.0 * abs([dict get $frequency $c_got,$f_got] / [dict get $frequency $c_want,$f_want] - 1.0)}]
+            if {$worst eq "" || $jump > $worst} {
+                set worst $jump
+            }
+        }
+    }
+    return $worst
 }
