@@ -47,6 +47,64 @@ xmnc2 gc2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xmpc3 gc3 c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xmnc3 gc3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 
+* bank retiming
+* Each node's bank gates follow the code only while that node is low and a
+* crossing away from its next edge, so a code change never moves a node near
+* its threshold. In between, the gates hold their charge for under two
+* thirds of a period. The windows stay open while disabled, so the code
+* reaches the banks and the precharge before the ring starts.
+xopen1 d1 d3 en vss vss vdda vdda open1 sky130_fd_sc_hd__o21ai_1 $ n1 and tap: from n2 falling to n3 falling
+xopen2 m1 d2 en vss vss vdda vdda open2 sky130_fd_sc_hd__o21ai_1 $ n2: from n3 falling to n1 rising
+xinvd2 d2 vss vss vdda vdda d2b sky130_fd_sc_hd__inv_1
+xopen3 d2b d3 en vss vss vdda vdda open3 sky130_fd_sc_hd__o21ai_1 $ n3: from n1 rising to n2 rising
+xshut1 open1 vss vss vdda vdda shut1 sky130_fd_sc_hd__inv_1
+xshut2 open2 vss vss vdda vdda shut2 sky130_fd_sc_hd__inv_1
+xshut3 open3 vss vss vdda vdda shut3 sky130_fd_sc_hd__inv_1
+
+* coarse gates of n1
+xmtc10n gc0 open1 q1c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc10p gc0 shut1 q1c0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc11n gc1 open1 q1c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc11p gc1 shut1 q1c1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc12n gc2 open1 q1c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc12p gc2 shut1 q1c2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc13n gc3 open1 q1c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc13p gc3 shut1 q1c3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+
+* coarse gates of n2
+xmtc20n gc0 open2 q2c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc20p gc0 shut2 q2c0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc21n gc1 open2 q2c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc21p gc1 shut2 q2c1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc22n gc2 open2 q2c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc22p gc2 shut2 q2c2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc23n gc3 open2 q2c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc23p gc3 shut2 q2c3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+
+* coarse gates of n3
+xmtc30n gc0 open3 q3c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc30p gc0 shut3 q3c0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc31n gc1 open3 q3c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc31p gc1 shut3 q3c1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc32n gc2 open3 q3c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc32p gc2 shut3 q3c2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc33n gc3 open3 q3c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtc33p gc3 shut3 q3c3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+
+* fine gates
+xmtf0n gf0 open1 qf0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtf0p gf0 shut1 qf0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtf1n gf1 open1 qf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtf1p gf1 shut1 qf1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtf2n gf2 open1 qf2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtf2p gf2 shut1 qf2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtf3n gf3 open1 qf3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtf3p gf3 shut1 qf3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtf4n gf4 open1 qf4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtf4p gf4 shut1 qf4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtf5n gf5 open1 qf5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+xmtf5p gf5 shut1 qf5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate, holds the bank gate between windows
+
 * a switched-out bottom plate is precharged to vdda while disabled, so it starts
 * level with its node and never swings below ground to forward-bias the switch drain
 
@@ -55,54 +113,54 @@ xcc10 n1 bc10 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.60 $ one coarse unit a node
 xcc11 n1 bc11 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=5.35 $ two coarse units a node
 xcc12 n1 bc12 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=10.85 $ four coarse units a node
 xcc13 n1 bc13 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=21.85 $ eight coarse units a node
-xmsc10 bc10 gc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsc11 bc11 gc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsc12 bc12 gc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsc13 bc13 gc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc10 bc10 q1c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc11 bc11 q1c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc12 bc12 q1c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc13 bc13 q1c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmqc10 bc10 en hc10 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc10 hc10 gc0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhc10 hc10 q1c0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 xmqc11 bc11 en hc11 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc11 hc11 gc1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhc11 hc11 q1c1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 xmqc12 bc12 en hc12 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc12 hc12 gc2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhc12 hc12 q1c2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 xmqc13 bc13 en hc13 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc13 hc13 gc3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhc13 hc13 q1c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 
 * coarse bank on n2
 xcc20 n2 bc20 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.60 $ one coarse unit a node
 xcc21 n2 bc21 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=5.35 $ two coarse units a node
 xcc22 n2 bc22 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=10.85 $ four coarse units a node
 xcc23 n2 bc23 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=21.85 $ eight coarse units a node
-xmsc20 bc20 gc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsc21 bc21 gc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsc22 bc22 gc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsc23 bc23 gc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc20 bc20 q2c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc21 bc21 q2c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc22 bc22 q2c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc23 bc23 q2c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmqc20 bc20 en hc20 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc20 hc20 gc0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhc20 hc20 q2c0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 xmqc21 bc21 en hc21 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc21 hc21 gc1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhc21 hc21 q2c1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 xmqc22 bc22 en hc22 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc22 hc22 gc2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhc22 hc22 q2c2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 xmqc23 bc23 en hc23 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc23 hc23 gc3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhc23 hc23 q2c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 
 * coarse bank on n3
 xcc30 n3 bc30 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.60 $ one coarse unit a node
 xcc31 n3 bc31 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=5.35 $ two coarse units a node
 xcc32 n3 bc32 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=10.85 $ four coarse units a node
 xcc33 n3 bc33 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=21.85 $ eight coarse units a node
-xmsc30 bc30 gc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsc31 bc31 gc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsc32 bc32 gc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsc33 bc33 gc3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc30 bc30 q3c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc31 bc31 q3c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc32 bc32 q3c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc33 bc33 q3c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmqc30 bc30 en hc30 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc30 hc30 gc0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhc30 hc30 q3c0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 xmqc31 bc31 en hc31 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc31 hc31 gc1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhc31 hc31 q3c1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 xmqc32 bc32 en hc32 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc32 hc32 gc2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhc32 hc32 q3c2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 xmqc33 bc33 en hc33 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc33 hc33 gc3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhc33 hc33 q3c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 
 * fine bank on the stage 1 tap
 xmpf0 gf0 f0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
@@ -123,24 +181,24 @@ xcf2 t1 bf2 sky130_fd_pr__cap_mim_m3_1 w=2 l=8.45 $ four fine units
 xcf3 t1 bf3 sky130_fd_pr__cap_mim_m3_1 w=2 l=17.05 $ eight fine units
 xcf4 t1 bf4 sky130_fd_pr__cap_mim_m3_1 w=2 l=34.25 $ sixteen fine units
 xcf5 t1 bf5 sky130_fd_pr__cap_mim_m3_1 w=2 l=68.65 $ thirty-two fine units
-xmsf0 bf0 gf0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsf1 bf1 gf1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsf2 bf2 gf2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsf3 bf3 gf3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsf4 bf4 gf4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsf5 bf5 gf5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsf0 bf0 qf0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsf1 bf1 qf1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsf2 bf2 qf2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsf3 bf3 qf3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsf4 bf4 qf4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsf5 bf5 qf5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmqf0 bf0 en hf0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhf0 hf0 gf0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhf0 hf0 qf0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 xmqf1 bf1 en hf1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhf1 hf1 gf1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhf1 hf1 qf1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 xmqf2 bf2 en hf2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhf2 hf2 gf2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhf2 hf2 qf2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 xmqf3 bf3 en hf3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhf3 hf3 gf3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhf3 hf3 qf3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 xmqf4 bf4 en hf4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhf4 hf4 gf4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhf4 hf4 qf4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 xmqf5 bf5 en hf5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhf5 hf5 gf5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
+xmhf5 hf5 qf5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 
 * clock buffer
 xmpk1 k1 m1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on m1
