@@ -2,130 +2,127 @@
 # (f(c,63) - f(c,0)) / (f(c+1,0) - f(c,0)), the fine bank's span measured in
 # that code's own coarse step. fine_step_pct is the largest relative step
 # f(c,k+1)/f(c,k) - 1 over every fine code at the coarse code whose mean
-# fine step is largest.
+# fine step is largest. recentre_jump_pct is the largest frequency jump of
+# the loop's coarse re-centre with the shift of rcref_ctrl.
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDD} {
-    if {![info exists env($name)]} {
-        puts stderr "$name is not set: run this bench through signoff"
-        exit 2
-    }
-}
-set vdd $env(SIGNOFF_VDD)
-set vddd $env(SIGNOFF_VDDD)
-cd $env(SIGNOFF_DIR)
+lappend auto_path [file join [file dirname [info script]] .. tcl]
+package require rcref::bench
 
-set init [open .spiceinit w]
-puts $init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-close $init
+set dir $env(SIGNOFF_DIR)
+set half [expr {[rcref::corner_value vdd] / 2.0}]
 
-# period is averaged over rising edges of n2, smoother than clk for interpolation
+# re-centre of rcref_ctrl
+set shift 38
+set fine_high 56
+set fine_low 7
+
+# Period from rising edges of n2, smoother than clk for interpolation. The
+# ends and re-centre codes take one cycle, the fine sweep two, because one
+# cycle moved the largest fine step by 2.5% at tt and the other figures
+# by under 0.2%.
 set first_edge 2
 set last_edge 4
 set enable_ns 10
+set options "reltol=1e-4 method=gear trtol=1"
 
-proc bits {value width} {
-    set levels {}
-    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        lappend levels [expr {($value >> $bit) & 1}]
-    }
-    return $levels
+# Transient lines for one code. The first run stops at tstop, each later
+# one 0.7 periods after the last edge at the code before it, with 10%
+# margin, so neighbouring codes go together.
+proc code_run {coarse fine tstop last_edge extra} {
+    global half first_edge enable_ns
+    set cycles [expr {$last_edge - $first_edge}]
+    set text [rcref::dco_code $coarse $fine]
+    append text "tran 0.25n $tstop\n"
+    append text "meas tran ta when v(xdut.n2)=$half rise=$first_edge\n"
+    append text "meas tran tb when v(xdut.n2)=$half rise=$last_edge\n"
+    append text "meas tran tc when v(clk)=$half rise=$first_edge\n"
+    append text "meas tran td when v(clk)=$half rise=$last_edge\n"
+    append text "meas tran iavg avg i(vsupply) from=ta to=tb\n"
+    append text "let period = (tb - ta) / $cycles\n"
+    append text "let current = -iavg\n"
+    append text "let clock_period = (td - tc) / $cycles\n"
+    append text "echo row $coarse $fine \$&period \$&current \$&clock_period\n"
+    append text $extra
+    append text "let tstop = [expr {$enable_ns * 1e-9}] + 1.1 * ($last_edge + 0.7) * period\n"
+    return $text
 }
 
-# one deck, one ngspice process, a transient for each code
-proc sweep {label codes tstop_us extra} {
-    global vdd vddd first_edge last_edge enable_ns env
-    set half [expr {$vdd / 2.0}]
-    set enable_s [expr {$enable_ns * 1e-9}]
-
-    set deck "dco sweep $label\n"
-    append deck ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
-    append deck ".options reltol=1e-4 method=gear trtol=1\n\n"
-
-    append deck "vsupply vdda 0 $vdd\nvlogic vddd 0 $vddd\n\n"
-
-    append deck "* enable through a kit buffer, code through 1 kohm\n"
-    append deck "ven en_s 0 pwl(0 0 $enable_s 0 [expr {$enable_s + 0.2e-9}] $vddd)\n"
-    append deck "ren en_s en_r 1k\nxben en_r 0 0 vddd vddd en sky130_fd_sc_hd__buf_2\n"
-    foreach pin {c3 c2 c1 c0 f5 f4 f3 f2 f1 f0} {
-        append deck "v$pin ${pin}_s 0 dc 0\nr$pin ${pin}_s $pin 1k\n"
-    }
-    append deck "\nxdut vdda 0 en c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 clk rcref_dco\n\n"
-
-    append deck "* clock tree load\n"
-    append deck "xload clk 0 0 vddd vddd clk_l sky130_fd_sc_hd__buf_2\ncload clk 0 20f\n\n"
-
-    append deck ".control\nsave v(clk) v(xdut.n2) i(vsupply)\nlet tstop = ${tstop_us}e-6\n"
+# Codes {coarse fine ?extra?} alternate between two ngspice processes that
+# run at once. Returns a dict "coarse,fine" -> {period current}, and the logs.
+proc sweep {label codes tstop_us last_edge} {
+    global dir options
+    set parts {{} {}}
+    set index 0
     foreach code $codes {
-        lassign $code coarse fine
-        foreach pin {c3 c2 c1 c0} level [bits $coarse 4] {
-            append deck "alter v$pin dc = [expr {$level ? $vddd : 0}]\n"
+        lset parts [expr {$index % 2}] end+1 $code
+        incr index
+    }
+    set jobs {}
+    foreach part {0 1} {
+        if {[llength [lindex $parts $part]] == 0} {
+            continue
         }
-        foreach pin {f5 f4 f3 f2 f1 f0} level [bits $fine 6] {
-            append deck "alter v$pin dc = [expr {$level ? $vddd : 0}]\n"
+        set control "save v(clk) v(xdut.n2) i(vsupply)\n"
+        set stop ${tstop_us}e-6
+        foreach code [lindex $parts $part] {
+            lassign $code coarse fine extra
+            append control [code_run $coarse $fine $stop $last_edge $extra]
+            set stop {$&tstop}
         }
-        append deck "tran 0.25n \$&tstop\n"
-        append deck "meas tran ta when v(xdut.n2)=$half rise=$first_edge\n"
-        append deck "meas tran tb when v(xdut.n2)=$half rise=$last_edge\n"
-        append deck "meas tran tc when v(clk)=$half rise=$first_edge\n"
-        append deck "meas tran td when v(clk)=$half rise=$last_edge\n"
-        append deck "meas tran iavg avg i(vsupply) from=ta to=tb\n"
-        append deck "let period = (tb - ta) / [expr {$last_edge - $first_edge}]\n"
-        append deck "let current = -iavg\n"
-        append deck "let clock_period = (td - tc) / [expr {$last_edge - $first_edge}]\n"
-        append deck "echo row $coarse $fine \$&period \$&current \$&clock_period\n"
-        append deck "let tstop = $enable_s + 1.2 * ($last_edge + 1.5) * period\n"
-        append deck [string map [list @half $half] $extra]
+        lappend jobs $label$part [rcref::dco_deck "dco sweep $label $part" $options $control]
     }
-    append deck ".endc\n.end\n"
-
-    set file [open $label.sp w]
-    puts $file $deck
-    close $file
-
-    if {[catch {exec ngspice -b $label.sp 2>@1} log]} {
-        puts stderr $log
-        error "ngspice failed on $label.sp"
-    }
-    set out [open $label.log w]
-    puts $out $log
-    close $out
-    if {[regexp -line {^.*(Error|error:|failed).*$} $log line]} {
-        error "$label: $line"
-    }
+    set logs [rcref::spice_runs $dir $jobs]
 
     set table {}
-    foreach {- coarse fine period current clock_period} [regexp -all -inline -line {^row (\d+) (\d+) (\S+) (\S+) (\S+)$} $log] {
-        if {abs($clock_period / $period - 1.0) > 0.01} {
-            error "$label: clk does not follow the ring at code $coarse,$fine"
+    foreach log $logs {
+        foreach {- coarse fine period current clock_period} [regexp -all -inline -line {^row (\d+) (\d+) (\S+) (\S+) (\S+)$} $log] {
+            if {![string is double -strict $period] || $period <= 0} {
+                error "$label: no period at code $coarse,$fine"
+            }
+            if {abs($clock_period / $period - 1.0) > 0.01} {
+                error "$label: clk does not follow the ring at code $coarse,$fine"
+            }
+            dict set table $coarse,$fine [list $period $current]
         }
-        dict set table $coarse,$fine [list $period $current]
     }
-    if {[dict size $table] != [llength [lsort -unique $codes]]} {
-        error "$label: [dict size $table] of [llength $codes] codes measured"
+    set unique [lsort -unique [lmap code $codes {join [lrange $code 0 1] ,}]]
+    if {[dict size $table] != [llength $unique]} {
+        error "$label: [dict size $table] of [llength $unique] codes measured"
     }
-    return [list $table $log]
+    return [list $table $logs]
 }
 
 proc frequency {table coarse fine} {
     return [expr {1.0 / [lindex [dict get $table $coarse,$fine] 0]}]
 }
 
-# coarse codes at both ends of the fine bank, and mid code with the period 1 us after enable
+# both ends of the fine bank and the re-centre codes at every coarse code
 set codes {}
 for {set coarse 0} {$coarse < 16} {incr coarse} {
     lappend codes [list $coarse 0] [list $coarse 63]
+    if {$coarse < 15} {
+        lappend codes [list $coarse $fine_high] [list [expr {$coarse + 1}] [expr {$fine_high - $shift}]]
+    }
+    if {$coarse > 0} {
+        lappend codes [list $coarse $fine_low] [list [expr {$coarse - 1}] [expr {$fine_low + $shift}]]
+    }
 }
-set startup "meas tran tw1 when v(clk)=@half rise=1 td=[expr {1e-6 + $enable_ns * 1e-9}]\n"
-append startup "meas tran tw2 when v(clk)=@half rise=2 td=[expr {1e-6 + $enable_ns * 1e-9}]\n"
-append startup "meas tran tf1 when v(clk)=@half rise=1 td=1.4e-6\n"
-append startup "meas tran tf2 when v(clk)=@half rise=2 td=1.4e-6\n"
+set words [lsort -integer -unique [lmap code $codes {expr {[lindex $code 0] * 64 + [lindex $code 1]}}]]
+set codes [lmap word $words {list [expr {$word / 64}] [expr {$word % 64}]}]
+
+# mid code with the period 1 us after enable and the disabled current
+set startup "meas tran tw1 when v(clk)=$half rise=1 td=[expr {1e-6 + $enable_ns * 1e-9}]\n"
+append startup "meas tran tw2 when v(clk)=$half rise=2 td=[expr {1e-6 + $enable_ns * 1e-9}]\n"
+append startup "meas tran tf1 when v(clk)=$half rise=1 td=1.4e-6\n"
+append startup "meas tran tf2 when v(clk)=$half rise=2 td=1.4e-6\n"
 append startup "let wake_error = 100 * abs((tw2 - tw1) / (tf2 - tf1) - 1)\n"
 append startup "meas tran idle avg i(vsupply) from=1e-9 to=[expr {($enable_ns - 1) * 1e-9}]\n"
 append startup "let disabled = -idle\n"
 append startup "echo wake \$&wake_error \$&disabled\n"
-lassign [sweep coarse $codes 0.75 ""] table
-lassign [sweep mid {{8 32}} 1.6 $startup] mid_table mid_log
-if {![regexp -line {^wake (\S+) (\S+)$} $mid_log - wake_error disabled]} {
+
+lassign [sweep coarse $codes 0.75 [expr {$first_edge + 1}]] table
+lassign [sweep mid [list [list 8 32 $startup]] 1.6 $last_edge] mid_table mid_logs
+if {![regexp -line {^wake (\S+) (\S+)$} [join $mid_logs \n] - wake_error disabled]} {
     error "mid: no start-up figures"
 }
 
@@ -144,8 +141,8 @@ set codes {}
 for {set fine 0} {$fine < 64} {incr fine} {
     lappend codes [list $worst_coarse $fine]
 }
-set tstop_us [expr {1.3e6 * ($last_edge + 1.5) / [frequency $table $worst_coarse 0] + 0.01}]
-lassign [sweep fine $codes $tstop_us ""] fine_table
+set tstop_us [expr {1.2e6 * ($last_edge + 0.7) / [frequency $table $worst_coarse 0] + 0.01}]
+lassign [sweep fine $codes $tstop_us $last_edge] fine_table
 
 # figures
 set fine_step 0.0
@@ -157,6 +154,7 @@ for {set fine 0} {$fine < 63} {incr fine} {
 }
 
 set span_least 1e9
+set spans {}
 set boundary {}
 set coarse_steps {}
 for {set coarse 0} {$coarse < 15} {incr coarse} {
@@ -167,21 +165,27 @@ for {set coarse 0} {$coarse < 15} {incr coarse} {
     if {$span < $span_least} {
         set span_least $span
     }
+    lappend spans $coarse $span
     lappend boundary $coarse [expr {$f63 / $next}]
     lappend coarse_steps [expr {100.0 * ($next / $f0 - 1.0)}]
 }
 
-set f_min 1e12
-set f_max 0.0
+set frequencies {}
 dict for {code entry} $table {
-    set f [expr {1.0 / [lindex $entry 0]}]
-    set f_min [expr {min($f_min, $f)}]
-    set f_max [expr {max($f_max, $f)}]
+    dict set frequencies $code [expr {1.0 / [lindex $entry 0]}]
 }
+set recentre_jump [rcref::recentre_jump_pct $frequencies $shift $fine_high $fine_low]
+
+set f_min [tcl::mathfunc::min {*}[dict values $frequencies]]
+set f_max [tcl::mathfunc::max {*}[dict values $frequencies]]
 
 puts [format "fine_span_steps = %.4f" $span_least]
 puts [format "fine_step_pct = %.4f" $fine_step]
+puts [format "recentre_jump_pct = %.4f" $recentre_jump]
 puts "fine_sweep_coarse = $worst_coarse"
+foreach {coarse span} $spans {
+    puts [format "coarse_to_fine_c%d = %.2f" $coarse [expr {63.0 / $span}]]
+}
 foreach {coarse ratio} $boundary {
     puts [format "boundary_ratio_c%d = %.5f" $coarse $ratio]
 }

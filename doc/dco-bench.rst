@@ -1,0 +1,52 @@
+DCO code sweep bench
+====================
+
+The dco bench (benches/dco.tcl) runs rcref_dco alone as it sits on the macro: enable through a kit buffer, each code pin from a source through 1 kohm, and a kit buffer with 20 fF on clk. Every code is a transient of its own from enable, with gear integration, reltol = 1e-4, trtol = 1 and the step capped at 0.25 ns (see the failure note on DCO bench period scatter). The period is read on the rising edges of n2 from the second edge on, and the supply current is averaged over the same cycles. The decks come from the bench package (rcref::dco_deck, rcref::dco_code), and rcref::spice_runs runs each group of codes as two ngspice processes at once, alternate codes to each, so that each process steps through codes of similar period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Codes
+     - Cycles
+   * - Ends
+     - c,0 and c,63 for c = 0 to 15
+     - 1
+   * - Re-centre
+     - c,56 and c + 1,18 for c = 0 to 14, c,7 and c - 1,45 for c = 1 to 15
+     - 1
+   * - Mid code
+     - 8,32, with the period 1 us after enable and the disabled current
+     - 2
+   * - Fine sweep
+     - every fine code at the coarse code whose mean fine step is largest
+     - 2
+
+A transient stops 0.7 periods after its last edge, with 10% margin on the period of the code before it. Stopping there instead of 1.5 periods after, with 20% margin, left every printed figure unchanged at tt. Reading one cycle instead of two moved the least fine span by 0.13% and the re-centre jump by 0.04% at tt, but the largest fine step by 2.5%, so the fine sweep keeps two cycles.
+
+CPU
+---
+
+All figures below come from ``signoff sim signoff/rcref.toml dco --corner tt``, timed with the shell's ``time`` (user time of every process).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and DCO
+     - Codes
+     - CPU (min)
+     - Wall (min)
+   * - One process, edges 2 to 4 for every code, stop 1.5 periods after with 20% margin, DCO without bank retiming
+     - 97
+     - 6.6
+     - 6.6
+   * - Two processes, the same measurement, DCO with bank retiming (pass gates, no keepers)
+     - 157
+     - 25.4
+     - 13.2
+   * - The same with the earlier stop
+     - 157
+     - 18.5
+     - 9.6
+
+The sweep got dearer for two reasons. The re-centre codes add 60 transients, and the DCO with bank retiming costs 2.2 times the CPU of the old one for each code (four codes of the fine sweep at tt: 31 s against 14 s). Most of that is the window gates, whose edges cut the time step twice a cycle each.

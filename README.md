@@ -34,7 +34,7 @@ after Accelerated Aging" (sections II.A and II.C).
 | rcref_bridge | circuits/rcref_bridge.spice | Two Wien bridges, one a side, and their 1/16 attenuators |
 | rcref_integrator | circuits/rcref_integrator.spice | Telescopic OTA with resistive degeneration, four folded-cascode gain boosters, triode CMFB, input and output choppers, Cint = 8 pF a side, reset |
 | rcref_latch | circuits/rcref_latch.spice | StrongARM comparator and SR latch |
-| rcref_dco | circuits/rcref_dco.spice | Three-stage RC-loaded inverter ring, 4-bit coarse and 6-bit fine MIM banks |
+| rcref_dco | circuits/rcref_dco.spice | Three-stage RC-loaded inverter ring, 4-bit coarse and 6-bit fine MIM banks whose gates take a new code only while their node is low |
 | rcref_analog | circuits/rcref_analog.spice | The cells above joined as on the macro, included by the whole-circuit benches |
 | rcref_ctrl | rtl/rcref_ctrl.sv | Counter and timing, run and wake, test mode, decision register, loop integrator |
 
