@@ -27,7 +27,7 @@ A transient stops 0.7 periods after its last edge, with 10% margin on the period
 CPU
 ---
 
-All figures below come from ``signoff sim signoff/rcref.toml dco --corner tt``, timed with the shell's ``time`` (user time of every process).
+The figures below come from ``signoff sim signoff/rcref.toml dco`` at the corner named, timed with the shell's ``time`` (user time of every process).
 
 .. list-table::
    :header-rows: 1
@@ -36,17 +36,66 @@ All figures below come from ``signoff sim signoff/rcref.toml dco --corner tt``, 
      - Codes
      - CPU (min)
      - Wall (min)
+     - Corner
    * - One process, edges 2 to 4 for every code, stop 1.5 periods after with 20% margin, DCO without bank retiming
      - 97
      - 6.6
      - 6.6
+     - tt
    * - Two processes, the same measurement, DCO with bank retiming (pass gates, no keepers)
      - 157
      - 25.4
      - 13.2
+     - tt
    * - The same with the earlier stop
      - 157
      - 18.5
      - 9.6
+     - tt
+   * - One cycle on the ends and re-centre codes, pass gates without keepers
+     - 157
+     - 18.6
+     - 9.6
+     - ss
+   * - The same
+     - 157
+     - 16.8
+     - 8.9
+     - ff
+   * - The same with switched keepers on the bank gates (the present bench and DCO)
+     - 157
+     - 28.5
+     - 14.8
+     - ff
 
-The sweep got dearer for two reasons. The re-centre codes add 60 transients, and the DCO with bank retiming costs 2.2 times the CPU of the old one for each code (four codes of the fine sweep at tt: 31 s against 14 s). Most of that is the window gates, whose edges cut the time step twice a cycle each.
+The sweep got dearer for two reasons. The re-centre codes add 60 transients, and the DCO with bank retiming costs 2.2 times the CPU of the old one for each code (four codes of the fine sweep at tt: 31 s against 14 s). Most of that is the window gates, whose edges cut the time step twice a cycle each, and the keepers on the bank gates added half as much again at ff.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old bench, old DCO, tt
+     - Present bench and DCO, ff
+   * - Least fine span (coarse steps)
+     - 1.8652
+     - 1.8746
+   * - Largest fine step (%)
+     - 0.1372
+     - 0.1445
+   * - Re-centre jump (%)
+     - not measured
+     - 0.693
+   * - Mid code frequency (MHz)
+     - 15.252
+     - 19.673
+   * - Supply current at mid code (uA)
+     - 37.36
+     - 56.31
+   * - Disabled current (nA)
+     - 0.567
+     - 114.8
+
+At tt the pass-gate DCO without keepers gave a least fine span of 1.8507, a largest fine step of 0.1338%, a re-centre jump of 0.549% and a settled period 0.5% longer than the old DCO at codes 7,63 and 8,0 (dco_glitch bench, tt). The old DCO's largest fine step at ff was 0.1448% (clean-clone sign-off run).
