@@ -161,3 +161,34 @@ signoff/pending.
        wide.
      - ``make dr1`` at tt and ss (failures/dr1-chopper-capacitance.rst) and
        null_error at every corner on the extracted core.
+   * - R3-4
+     - A clean-clone run of .ci/run took 57 minutes of wall time and 376
+       CPU-minutes on 8 cores, so a 2-core machine would pass CI's
+       120-minute limit.
+     - high
+     - The whole-circuit benches got shorter timelines and KLU where a run
+       showed the figure stays put, the DCO sweep runs in two processes,
+       and the null transients use KLU.
+     - .ci/run prints its wall time and CPU total. The per-bench figures
+       are in ci-time.rst.
+   * - R3-7
+     - A supply dip that stopped the beta multiplier while en stayed high
+       left it at zero current for good, because the start-up fired only
+       on a rising en.
+     - medium
+     - The keeper on the start-up's sense node is replaced by a long
+       series stack gated by pdiode, which rises whenever the core stops,
+       so the kick fires again (failures/bias-restart.rst).
+     - The bias bench dips vdda to 1.0 V and to 0.4 V for 2 us with en high
+       at every corner (rows bias_dip and bias_deep_dip), and bounds the
+       start-up branch's current once started (bias_startup_current).
+   * - R3-8
+     - prodtest printed the offsets its codes reached but never checked
+       them, so a code search clamped at the end of the range would pass
+       unseen.
+     - low
+     - The bench fails unless the high code reaches +8 to +12% and the low
+       code -12 to -8% from 32 times the computed null
+       (rcref::test_offset_pct).
+     - tests/measure.test (known answer, both edges, wrong sign both ways,
+       a clamped search, garbled input), and prodtest at every corner.

@@ -6,6 +6,11 @@ proc ::tcltest::cleanupTestsHook {} {
     set ::passed $numTests(Passed)
     set ::failed $numTests(Failed)
 }
-runAllTests
+set broken [runAllTests]
+
+# a test file that stops with an error counts as a failure
+if {$broken && $::failed == 0} {
+    incr ::failed
+}
 puts "$::passed passed, $::failed failed"
-exit [expr {$::failed > 0}]
+exit [expr {$::failed > 0 || $::passed == 0}]
