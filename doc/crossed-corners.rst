@@ -218,6 +218,40 @@ vdd=1.98 --at vddd=1.98``).
 
 At ss with 1.98 V the largest fine step is 0.1502%, just over the row's
 0.15%, so the DCO misses a row there that it meets at every locked corner.
-The null at this crossing (397.7 kHz, 12.7 MHz for the loop) lies inside
-the range. ff 1.62 V, ss_rclow and ff_rchigh are not run yet for the DCO,
-and the null is not run at any crossing.
+This run was made on the DCO before its bank switching was timed to the
+ring, and was not repeated on the present DCO. ff 1.62 V, ss_rclow and
+ff_rchigh are not run for the DCO.
+
+Null
+----
+
+The null bench on the drawn and extracted integrator core, with no
+mismatch draw (``--samples 0``), run once at each crossing by the commands
+above with ``null`` as the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss 1.98 V
+     - ff 1.62 V
+     - ss_rclow
+     - ff_rchigh
+   * - Computed null (kHz)
+     - 418.92
+     - 652.79
+     - 705.17
+     - 387.67
+   * - Found null (kHz)
+     - 419.65
+     - 653.96
+     - 707.12
+     - 388.11
+   * - Null error (%, within ±1.0)
+     - 0.173
+     - 0.178
+     - 0.277
+     - 0.116
+
+The null stays within ±0.3% at every crossing. The computed null spans
+388 to 705 kHz, so the loop needs 12.4 to 22.6 MHz from the DCO there.
