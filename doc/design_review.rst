@@ -161,6 +161,17 @@ signoff/pending.
        wide.
      - ``make dr1`` at tt and ss (failures/dr1-chopper-capacitance.rst) and
        null_error at every corner on the extracted core.
+   * - R3-3
+     - rcref_ctrl changes the code just after clk rises, when n3 crosses its
+       threshold, and a coarse capacitor switched onto n3 pulled it back
+       under, so the ring gave a 6.8 ns cycle against 65 ns.
+     - high
+     - Each node's bank gates take the code through a pass gate open only
+       while that node is low and away from its next edge, with a keeper
+       between windows (failures/dco-code-glitch.rst).
+     - The dco_glitch bench flips the largest coarse and fine bits at twelve
+       phases of the ring at every corner (row dco_glitch, at least 0.9 of
+       the settled period).
    * - R3-4
      - A clean-clone run of .ci/run took 57 minutes of wall time and 376
        CPU-minutes on 8 cores, so a 2-core machine would pass CI's
@@ -171,6 +182,25 @@ signoff/pending.
        and the null transients use KLU.
      - .ci/run prints its wall time and CPU total. The per-bench figures
        are in ci-time.rst.
+   * - R3-5
+     - A load or test request at n = 31 set reset_next on the edge that
+       cleared it, so rst_int never followed.
+     - medium
+     - A request that arrives at the period end goes straight to rst_int
+       on that edge.
+     - tests/ctrl_loop_tb.sv sweeps load and test entry over all 32 counter
+       phases and checks for exactly one rst_int period after each (make
+       test). On the old logic it fails at n = 31.
+   * - R3-6
+     - The coarse step counts 28.9 to 38.8 fine codes over the codes and
+       corners, while the re-centre shift is 38, so a re-centre jumps the
+       frequency by up to 0.7%.
+     - medium
+     - Not fixed. The banks need identical units for every bit and coarse
+       and fine steps that act through the same mechanism
+       (failures/dco-recentre-jump.rst).
+     - The dco bench prints the largest re-centre jump at every corner
+       (row dco_recentre_jump, at most 0.2%, pending).
    * - R3-7
      - A supply dip that stopped the beta multiplier while en stayed high
        left it at zero current for good, because the start-up fired only

@@ -206,7 +206,7 @@ proc rcref::dco_frequencies {dir name codes} {
     set part_names {}
     foreach part $parts suffix {a b} {
         if {[llength $part] > 0} {
-            lappend jobs ${name}_$suffix [dco_deck $part]
+            lappend jobs ${name}_$suffix [dco_search_deck $part]
             lappend part_names $part
         }
     }
@@ -219,7 +219,7 @@ proc rcref::dco_frequencies {dir name codes} {
     return $frequencies
 }
 
-proc rcref::dco_deck {codes} {
+proc rcref::dco_search_deck {codes} {
     set vdd [corner_value vdd]
     set deck "* dco at [llength $codes] codes\n[spice_header]"
     append deck "vsupply vdda 0 $vdd\n"

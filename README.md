@@ -32,7 +32,7 @@ after Accelerated Aging" (sections II.A and II.C).
 | rcref_bias | circuits/rcref_bias.spice | Beta multiplier (2 uA, res_high_po) with start-up, vcm and vcmo references, power-down |
 | rcref_driver | circuits/rcref_driver.spice | Three matched kit flip-flops that retime drv, chin and chout on the DCO clock, complementary bridge drivers under 150 ohm, chopper clock drivers |
 | rcref_bridge | circuits/rcref_bridge.spice | Two Wien bridges, one a side, and their 1/16 attenuators |
-| rcref_integrator | circuits/rcref_integrator.spice | Telescopic OTA with resistive degeneration, four folded-cascode gain boosters, triode CMFB, input and output choppers, Cint = 8 pF a side, reset |
+| rcref_integrator | circuits/rcref_integrator.spice, layout/rcref_integrator.tcl | Telescopic OTA with resistive degeneration, four folded-cascode gain boosters, triode CMFB, input chopper at the pair's gates and output chopper between the boosted cascodes and Cint = 8 pF a side, reset. Drawn in Magic from the PDK's device generators (doc/layout.rst) |
 | rcref_latch | circuits/rcref_latch.spice | StrongARM comparator and SR latch |
 | rcref_dco | circuits/rcref_dco.spice | Three-stage RC-loaded inverter ring, 4-bit coarse and 6-bit fine MIM banks whose gates take a new code only while their node is low |
 | rcref_analog | circuits/rcref_analog.spice | The cells above joined as on the macro, included by the whole-circuit benches |
@@ -97,7 +97,7 @@ reason.
 Set-up and the test command:
 
 ```
-make          # builds the logic image for ngspice's d_cosim
+make          # builds the logic image for ngspice's d_cosim and the integrator's GDS
 make check    # measurement and logic tests, then signoff run on each configuration
 ```
 
@@ -107,8 +107,13 @@ Records outside CI, with their figures in doc/:
 make wake-closed-loop   # closed-loop wake at tt, ss and ff (doc/wake-closed-loop.rst)
 make crossed            # each block's shortest bench at crossed corners (doc/crossed-corners.rst)
 make profile            # CPU time of a short whole-circuit run under several settings (doc/ci-time.rst)
+make dr1                # null with 30 fF behind the input chopper at tt and ss (doc/failures/dr1-chopper-capacitance.rst)
+make offsets            # null with one known offset at a time (doc/null-error-paths.rst)
+make mismatch           # null over 20 mismatch seeds at tt (doc/null-error-paths.rst)
+make picture            # the layout picture doc/rcref_integrator_layout.png
 ```
 
-`make check` is what continuous integration runs (.ci/run). It needs
-ngspice 45 with d_cosim, Icarus Verilog 13, tclsh 8.6 and the sky130A PDK
-under $PDK_ROOT.
+`make check` is what continuous integration runs (.ci/run), which prints
+its wall time and the CPU time of every child. It needs ngspice 45 with
+d_cosim, Icarus Verilog 13, tclsh 8.6, Magic with the sky130A PDK under
+$PDK_ROOT, and KLayout's Python module for the layout picture.
