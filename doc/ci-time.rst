@@ -154,3 +154,24 @@ The sum at tt falls from 48.4 to 36.3 CPU minutes, a quarter less, and
 the longest bench at tt from 16.8 to 10.6 minutes of wall time. That is short of what CI needs, because the only large saving
 measured, reltol = 5e-3, moves the ring's frequency by more than the
 production test and the wake bench can take.
+
+Null and DCO benches
+--------------------
+
+The null bench runs its transients with KLU, which took 18% off one
+transient at tt (135 against 165 CPU seconds, alone on the machine) with
+the same charge to ten digits. One null run (.ac and two transients) costs
+about 4.5 CPU minutes, so the three corners and five samples cost about
+36. The DCO benches grew with the DCO's timed bank switching (doc on the
+DCO code sweep bench): the dco bench costs 17 to 29 CPU minutes a corner
+and dco_glitch about 9.
+
+Clean-clone CI
+--------------
+
+The clean-clone run of .ci/run after these changes took 51 minutes of wall
+time and 363.4 CPU-minutes on 8 cores, as .ci/run printed them, against
+the 30 minutes and 200 CPU-minutes that CI aims at. signoff/integrator.toml
+took 98 s and signoff/rcref.toml 3006 s. The aim is not met, and stands in
+signoff/pending as ci_time. On a 2-core machine the same run would take
+about three hours, over CI's 120-minute limit.

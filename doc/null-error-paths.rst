@@ -94,6 +94,11 @@ Mismatch runs
 ``signoff sim signoff/rcref.toml null --corner tt`` with the drawn and
 extracted core gave 0.082% to 0.380% over the five fixed seeds of the
 mismatch row (sigma 0.119%), against the first cut's -3.33% to +1.06%.
+That run and the 20-seed run below were made before the bias start-up
+change, which adds devices, so the same seeds now draw other values. The
+clean-clone CI run on the present circuit gave -0.028%, 0.253%, 0.105%,
+-0.020% and 0.222% for the row's five samples.
+
 ``make mismatch`` runs the same bench over 20 fixed seeds (samples 1 to 20 of
 signoff's draw, the first five being the row's). Every sample met the
 row's ±1.0% and also ±0.6%. The nominal run gave 0.152%.

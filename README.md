@@ -54,27 +54,41 @@ after Accelerated Aging" (sections II.A and II.C).
 
 ## Results
 
-Figures from `signoff run signoff/rcref.toml` in a clean clone on 2026-12-20 (the run's spec/table.md), all on the schematic: no layout is drawn yet. Rows not met stand in signoff/pending with their reason. The run ended SIGNOFF OPEN rcref (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults (3724 s wall).
+Figures from the clean-clone run of .ci/run on 2026-12-20, whose
+`signoff run signoff/rcref.toml` ended SIGNOFF OPEN and `signoff run
+signoff/integrator.toml` ended SIGNOFF PASS (the runs' spec/table.md).
+The run took 51 minutes of wall time and 363.4 CPU-minutes on 8 cores.
+Rows not met stand in signoff/pending with their reason. The integrator
+core is drawn, and every bench that holds it simulates its extracted
+netlist (capacitance only). Every other block is simulated from its
+schematic. The booster and common-mode loops are opened in the core's
+schematic parts, because the extracted core is flat. Margin is the distance
+from the worst figure to the nearer limit.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+The production-test rows read no value, because the bench stops at tt and
+ff when a code lands outside 8 to 12% from 32 times the null. At ss it
+gave means of 0.75 and 0.25 at +10.44% and -9.99%. The cause lies in the
+DCO code search (doc/failures/prodtest-code-search.rst).
+
+| Row | Limit | Worst | Unit | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Bitstream mean, code about 10% above the null, at typical | at least 0.51 | 0.75 |  | tt | 0.75 | 0.75 | met on the schematic |
-| Bitstream mean, code about 10% below the null, at typical | at most 0.49 | 0.25 |  | tt | 0.25 | 0.25 | met on the schematic |
-| Bitstream mean, code about 10% above the null | at least 0.51 | 0.625 |  | ss | 0.625 | 0.75 | met on the schematic |
-| Bitstream mean, code about 10% below the null | at most 0.49 | 0.375 |  | ff | 0.25 | 0.375 | met on the schematic |
-| Null against the computed square-wave null, before trim | at least -1, at most 1 | 0.70932 | % | ss | 0.15625 | 0.70932 | met on the schematic |
-| Null against the computed square-wave null, mismatch at typical | at least -1, at most 1 | -3.3326 | % | tt sample 5 | -3.3326 | 1.0559 | missed on the schematic |
-| OTA DC gain, least over a ±0.3 V differential output swing | at least 80 | 103.82 | dB | ff | 103.82 | 106.62 | met on the schematic |
-| Phase margin of the NMOS-cascode gain booster loop | at least 55 | 82.977 | deg | ff | 82.977 | 85.038 | met on the schematic |
-| Phase margin of the PMOS-cascode gain booster loop | at least 55 | 76.366 | deg | ff | 76.366 | 79.049 | met on the schematic |
-| Phase margin of the integrator's common-mode loop | at least 45 | 85.547 | deg | ff | 85.547 | 87.2 | met on the schematic |
-| Fine bank span in coarse steps, least over the coarse codes | at least 1.5 | 1.6341 | steps | ss | 1.6341 | 1.8854 | met on the schematic |
-| Largest fine step | at most 0.15 | 0.1448 | % | ff | 0.1261 | 0.1448 | met on the schematic |
-| DCO period error from 1 us after enable, retained code | at most 0.5 | 0.23461 | % | ff | 0.11624 | 0.23461 | met on the schematic |
-| Bias current error 1 us after enable from a zero state | at most 5 | 0.00080177 | % | ff | 0.00026706 | 0.00080177 | met on the schematic |
-| Ones among the first 16 decisions after enable | at least 1, at most 15 | 10 |  | ss | 7 | 10 | met on the schematic |
+| Bitstream mean, code about 10% above the null, at typical | at least 0.51 |  |  |  |  |  | not measured |
+| Bitstream mean, code about 10% below the null, at typical | at most 0.49 |  |  |  |  |  | not measured |
+| Bitstream mean, code about 10% above the null | at least 0.51 |  |  |  |  |  | not measured |
+| Bitstream mean, code about 10% below the null | at most 0.49 |  |  |  |  |  | not measured |
+| Null against the computed square-wave null, before trim | at least -1, at most 1 | 0.22381 | % | ss | 0.7762 | extracted core, other blocks schematic | met |
+| Null against the computed square-wave null, mismatch at typical | at least -1, at most 1 | 0.25268 | % | tt sample 2 | 0.7473 | extracted core, other blocks schematic | met |
+| OTA DC gain, least over a ±0.3 V differential output swing | at least 80 | 103.12 | dB | ff | 23.12 | extracted core | met |
+| Phase margin of the NMOS-cascode gain booster loop | at least 55 | 83.281 | deg | ff | 28.28 | schematic (loops opened in the core's parts) | met |
+| Phase margin of the PMOS-cascode gain booster loop | at least 55 | 77.817 | deg | ff | 22.82 | schematic (loops opened in the core's parts) | met |
+| Phase margin of the integrator's common-mode loop | at least 45 | 85.614 | deg | ff | 40.61 | schematic (loops opened in the core's parts) | met |
+| Fine bank span in coarse steps, least over the coarse codes | at least 1.5 | 1.6214 | steps | ss | 0.1214 | schematic | met |
+| Largest fine step | at most 0.15 | 0.1445 | % | ff | 0.0055 | schematic | met |
+| DCO period error from 1 us after enable, retained code | at most 0.5 | 0.3697 | % | ff | 0.1303 | extracted core, other blocks schematic | met |
+| Bias current error 1 us after enable from a zero state | at most 5 | 0.26577 | % | ss | 4.734 | extracted core, other blocks schematic | met |
+| Ones among the first 16 decisions after enable | at least 1, at most 15 | 11 |  | tt | 4 | extracted core, other blocks schematic | met |
 | Enabled current, analog on transistors plus routed logic | at most 180 |  | uA |  |  |  | not measured |
-| Disabled analog current | at most 1 | 0.50751 | uA | ff | 0.50751 | 0.50751 | met on the schematic |
+| Disabled analog current | at most 1 | 0.56179 | uA | ff | 0.4382 | extracted core, other blocks schematic | met |
 | The loop locks on the model | at least 1 |  |  |  |  |  | not measured |
 | Settled code's distance from the nearer end of the range | at least 64 |  | codes |  |  |  | not measured |
 | Model null against the transistors' null | at least -0.3, at most 0.3 |  | % |  |  |  | not measured |
@@ -84,6 +98,19 @@ Figures from `signoff run signoff/rcref.toml` in a clean clone on 2026-12-20 (th
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Bias current error 5 us after a supply dip to 1.0 V with en high | at most 5 | 0.01079 | % | ss | 4.989 | schematic | met |
+| Bias current error 5 us after a supply dip to 0.4 V with en high | at most 5 | 0.062359 | % | ss | 4.938 | schematic | met |
+| Start-up branch current once the bias runs | at most 100 | 59.201 | nA | ff | 40.8 | schematic | met |
+| Shortest clock cycle over a code change against the settled period | at least 0.9 | 0.9989 |  | ff | 0.0989 | schematic | met |
+| Largest frequency jump of a coarse re-centre | at most 0.2 | 0.693 | % | ff | -0.493 | schematic | missed |
+
+
+The drawn core on its own (signoff/integrator.toml): zero DRC errors, an
+LVS match, 32,939 um2, and the OTA's least gain over ±0.3 V from 103.1 dB
+(ff) to 106.65 dB on the extracted netlist. The layout
+fault (one unit of the common-centroid pair on the wrong gate) is caught by
+LVS, and the circuit fault (the nmos-cascode booster's inputs swapped) by
+the booster phase-margin row.
 
 ## Checks
 
