@@ -13,12 +13,18 @@ DCO alone with ngspice's default integration, and with the timed banks
 that reading no longer follows the code. At tt its sweep at fine 32 gave
 15.40, 15.39 and 15.37 MHz for coarse 8, 9 and 10. The coarse-10 deck
 alone, rerun with gear, reltol = 1e-4 and trtol = 1 (the dco bench's
-options), gave 16.21 MHz against 15.37 MHz with the defaults. The whole
-circuit runs with reltol = 2e-3, bypass and KLU, whose ring frequency
-differs again (ci-time.rst), so a search on either setting predicts the
-in-circuit frequency only to a few percent.
+options), gave 16.21 MHz against 15.37 MHz with the defaults. The same
+search run with the whole circuit's options (reltol = 2e-3, bypass, KLU,
+10 ns step cap) gave 13.38, 13.11, 14.21, 14.41 and 13.91 MHz for coarse 0
+to 4 at fine 32 at tt, which is not even monotonic. With the timed banks
+the DCO's frequency under those options is in error by several percent, so
+the whole-circuit runs place the production-test codes that far off
+(``signoff sim signoff/rcref.toml prodtest --corner tt`` on a copy with the
+search so changed, stopped after the sweep).
 
-Not fixed. The search must read the DCO with the options that the whole
-circuit uses, or the production test must measure its own codes in the
-whole circuit, and the timed banks' sensitivity to the time step must be
-understood first. The four production-test rows stand in signoff/pending.
+Not fixed. The timed banks' sensitivity to the time step must be found
+first (the keepers and pass gates switch at the ring's edges, where the
+loose options take their largest steps). Then either the whole-circuit
+decks get options under which the ring's frequency is right, or the bank
+timing is built so that it does not depend on them. The four
+production-test rows stand in signoff/pending.
