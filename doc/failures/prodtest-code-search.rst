@@ -22,9 +22,8 @@ the whole-circuit runs place the production-test codes that far off
 (``signoff sim signoff/rcref.toml prodtest --corner tt`` on a copy with the
 search so changed, stopped after the sweep).
 
-Not fixed. The timed banks' sensitivity to the time step must be found
-first (the keepers and pass gates switch at the ring's edges, where the
-loose options take their largest steps). Then either the whole-circuit
+Not fixed. Why the timed banks are this sensitive to the time step is not
+known yet, and must be found first. Then either the whole-circuit
 decks get options under which the ring's frequency is right, or the bank
 timing is built so that it does not depend on them. The four
 production-test rows stand in signoff/pending.
