@@ -91,17 +91,12 @@ near 0.02%.
 Mismatch runs
 -------------
 
-``signoff sim signoff/rcref.toml null --corner tt`` with the drawn and
-extracted core gave 0.082% to 0.380% over the five fixed seeds of the
-mismatch row (sigma 0.119%), against the first cut's -3.33% to +1.06%.
-That run and the 20-seed run below were made before the bias start-up
-change, which adds devices, so the same seeds now draw other values. The
-clean-clone CI run on the present circuit gave -0.028%, 0.253%, 0.105%,
--0.020% and 0.222% for the row's five samples.
-
-``make mismatch`` runs the same bench over 20 fixed seeds (samples 1 to 20 of
-signoff's draw, the first five being the row's). Every sample met the
-row's ±1.0% and also ±0.6%. The nominal run gave 0.152%.
+The five fixed seeds of the mismatch row gave -0.028% to 0.253% in the
+clean-clone CI run, against the first cut's -3.33% to +1.06%.
+``make mismatch`` runs the same bench over 20 fixed seeds (signoff's
+samples 1 to 20, the first five being the row's), on the drawn and
+extracted core. Every sample met the row's ±1.0% and also ±0.6%. The
+nominal run gave 0.157%.
 
 .. list-table::
    :header-rows: 1
@@ -111,47 +106,49 @@ row's ±1.0% and also ±0.6%. The nominal run gave 0.152%.
      - Sample
      - Null error
    * - 1
-     - 0.087%
+     - -0.028%
      - 11
-     - -0.202%
+     - 0.342%
    * - 2
-     - 0.159%
+     - 0.253%
      - 12
-     - 0.223%
+     - 0.252%
    * - 3
-     - 0.084%
+     - 0.105%
      - 13
-     - 0.070%
+     - 0.282%
    * - 4
-     - 0.193%
+     - -0.020%
      - 14
-     - 0.156%
+     - 0.285%
    * - 5
-     - 0.368%
+     - 0.222%
      - 15
-     - 0.018%
+     - 0.180%
    * - 6
-     - 0.168%
+     - 0.255%
      - 16
-     - 0.073%
+     - 0.066%
    * - 7
-     - 0.064%
+     - -0.002%
      - 17
-     - 0.315%
+     - 0.190%
    * - 8
-     - 0.319%
+     - 0.110%
      - 18
-     - 0.101%
+     - 0.180%
    * - 9
-     - 0.055%
+     - 0.149%
      - 19
-     - 0.408%
+     - 0.165%
    * - 10
-     - 0.449%
+     - -0.096%
      - 20
-     - 0.065%
+     - 0.206%
 
-The 20 samples span -0.202% to +0.449% with a sigma of 0.154%.
+The 20 samples span -0.096% to +0.342% with a sigma of 0.119%. An earlier
+run of the target, before the bias start-up change added devices and so
+changed the draws, spanned -0.202% to +0.449% (sigma 0.154%).
 
 The null bench repeats to about 0.01%. With KLU in the bench, the .ac's
 computed null changed in its eleventh digit, and the nominal tt figure went
