@@ -215,6 +215,30 @@ xmkf5d qf5 open1 qf5u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xmkf5e qf5 shut1 qf5v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
 xmkf5f qf5v qf5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
 
+* hold capacitors on the retimed bank gates: 20 fF each sets the gate's edge
+* through the pass gate to about 1 ns and holds the gate against the plate's
+* 1.4 V swing through the switch overlap (under 3 fF), and it keeps each
+* gate's charge above the simulator's charge tolerance, so a long time step
+* cannot land the keeper in its other state
+xch1c0 q1c0 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xch1c1 q1c1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xch1c2 q1c2 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xch1c3 q1c3 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xch2c0 q2c0 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xch2c1 q2c1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xch2c2 q2c2 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xch2c3 q2c3 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xch3c0 q3c0 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xch3c1 q3c1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xch3c2 q3c2 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xch3c3 q3c3 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xchf0 qf0 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xchf1 qf1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xchf2 qf2 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xchf3 qf3 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xchf4 qf4 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+xchf5 qf5 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+
 * a switched-out bottom plate is precharged to vdda while disabled, so it starts
 * level with its node and never swings below ground to forward-bias the switch drain
 
