@@ -26,8 +26,9 @@ set enable_ns 10
 set options "reltol=1e-4 method=gear trtol=1"
 
 # Transient lines for one code. The first run stops at tstop, each later
-# one 0.7 periods after the last edge at the code before it, with 10%
-# margin, so neighbouring codes go together.
+# one 0.4 periods after the last edge of n2 at the code before it, with 6%
+# margin, so neighbouring codes go together; clk rises about a sixth of a
+# period after n2.
 proc code_run {coarse fine tstop last_edge extra} {
     global half first_edge enable_ns
     set cycles [expr {$last_edge - $first_edge}]
@@ -43,7 +44,7 @@ proc code_run {coarse fine tstop last_edge extra} {
     append text "let clock_period = (td - tc) / $cycles\n"
     append text "echo row $coarse $fine \$&period \$&current \$&clock_period\n"
     append text $extra
-    append text "let tstop = [expr {$enable_ns * 1e-9}] + 1.1 * ($last_edge + 0.7) * period\n"
+    append text "let tstop = [expr {$enable_ns * 1e-9}] + 1.06 * ($last_edge + 0.4) * period\n"
     return $text
 }
 

@@ -10,8 +10,11 @@ set dir $env(SIGNOFF_DIR)
 set half [expr {[rcref::corner_value vddd] / 2.0}]
 set codes {{7 63} {8 0}}
 set phases 12
-set change_cycle 8
-set after_cycles 8
+# The change comes at the fourth rising edge after enable and each run
+# goes on 6.5 cycles past it, against the eighth edge and 9.5 cycles in the
+# first version of this bench; doc/ci-time.rst compares the two.
+set change_cycle 4
+set after_cycles 5
 set options "method=gear"
 
 proc clock_edges {dir file} {

@@ -9,6 +9,11 @@ namespace eval rcref {
     variable logic_out {ana_en drv_d chin_d chout_d smp rst_int c3 c2 c1 c0
         f5 f4 f3 f2 f1 f0 bit_out bit_strobe
         code_out9 code_out8 code_out7 code_out6 code_out5 code_out4 code_out3 code_out2 code_out1 code_out0}
+    # simulator options and largest time steps of the whole-circuit runs
+    # and of the DCO code search
+    variable whole_options "reltol=2e-3 bypass=1 klu"
+    variable whole_tmax_ns 1
+    variable search_tmax_ns 0.5
 }
 
 proc rcref::corner_value {name} {
@@ -38,8 +43,13 @@ proc rcref::pwl {points} {
 # Every logic output reaches the analog cells through a kit buffer, and
 # every pin the bench drives comes through 1 kohm into a kit buffer.
 # pins: dict of logic input -> list of {time_us level_0_or_1 ...}
-proc rcref::whole_deck {title pins code_in tstop_us tstep_ns extra {options "reltol=2e-3 bypass=1 klu"}} {
+proc rcref::whole_deck {title pins code_in tstop_us tstep_ns extra {options ""}} {
     variable root
+    variable whole_options
+    variable whole_tmax_ns
+    if {$options eq ""} {
+        set options $whole_options
+    }
     variable logic_in
     variable logic_out
     set vdd [corner_value vdd]
@@ -117,11 +127,11 @@ proc rcref::whole_deck {title pins code_in tstop_us tstep_ns extra {options "rel
         }
     }
     # Device bypass and reltol = 2e-3 roughly halve the CPU time of these
-    # long runs. reltol also moves the ring's frequency, by +0.7 to +1.1%
-    # at 2e-3 and +2.2% at 5e-3 against the default, so a bench passes
-    # looser options only where its figures do not depend on the period.
+    # long runs. The ring's edges are timed to the step, so the step is
+    # capped at 1 ns: a 10 ns cap put the production-test codes 1.2 to 1.4%
+    # off, at no saving (doc/failures/prodtest-code-search.rst).
     append deck "\n.option $options\n"
-    append deck ".tran ${tstep_ns}n ${tstop_us}u 0 10n\n\n$extra\n.end\n"
+    append deck ".tran ${tstep_ns}n ${tstop_us}u 0 ${whole_tmax_ns}n\n\n$extra\n.end\n"
     return $deck
 }
 
@@ -197,16 +207,17 @@ proc rcref::computed_null {dir} {
     return [square_null $rows [expr {0.6 * $f0}] [expr {1.6 * $f0}]]
 }
 
-# DCO alone at a list of codes {coarse fine}; frequencies in Hz. The codes
-# are split over two runs that go at once.
-proc rcref::dco_frequencies {dir name codes} {
+# DCO alone at a list of codes {coarse fine}; frequencies in Hz, each the
+# mean of cycles clock cycles from the third rising edge. The codes are
+# split over two runs that go at once.
+proc rcref::dco_frequencies {dir name codes cycles} {
     set half [expr {([llength $codes] + 1) / 2}]
     set parts [list [lrange $codes 0 $half-1] [lrange $codes $half end]]
     set jobs {}
     set part_names {}
     foreach part $parts suffix {a b} {
         if {[llength $part] > 0} {
-            lappend jobs ${name}_$suffix [dco_search_deck $part]
+            lappend jobs ${name}_$suffix [dco_search_deck $part $cycles]
             lappend part_names $part
         }
     }
@@ -219,9 +230,15 @@ proc rcref::dco_frequencies {dir name codes} {
     return $frequencies
 }
 
-proc rcref::dco_search_deck {codes} {
+# The search reads the DCO under the whole-circuit runs' options, with the
+# step capped at 0.5 ns. A longer step moves the ring's frequency by one to
+# several percent and scatters it from cycle to cycle.
+proc rcref::dco_search_deck {codes cycles} {
+    variable whole_options
+    variable search_tmax_ns
     set vdd [corner_value vdd]
     set deck "* dco at [llength $codes] codes\n[spice_header]"
+    append deck ".options $whole_options\n"
     append deck "vsupply vdda 0 $vdd\n"
     append deck "ven en_s 0 pwl(0 0 20n 0 21n $vdd)\nren en_s en 1k\n"
     set pins {c3 c2 c1 c0 f5 f4 f3 f2 f1 f0}
@@ -241,11 +258,13 @@ proc rcref::dco_search_deck {codes} {
             append deck "alter v$pin dc = [expr {($word >> $bit) & 1 ? $vdd : 0}]\n"
             incr bit -1
         }
-        # 16 cycles fit in 2.5 us down to 7 MHz, below the slowest code at ss
-        append deck "tran 1n 2.5u\n"
-        append deck "meas tran t_first when v(clk)=[expr {$vdd / 2}] rise=6\n"
-        append deck "meas tran t_last when v(clk)=[expr {$vdd / 2}] rise=16\n"
-        append deck "let frequency$index = 10 / (t_last - t_first)\n"
+        # the last edge comes in time down to 7 MHz, below the slowest code at ss
+        set last [expr {3 + $cycles}]
+        set stop [expr {0.03 + $last / 7.0}]
+        append deck "tran 1n ${stop}u 0 ${search_tmax_ns}n\n"
+        append deck "meas tran t_first when v(clk)=[expr {$vdd / 2}] rise=3\n"
+        append deck "meas tran t_last when v(clk)=[expr {$vdd / 2}] rise=$last\n"
+        append deck "let frequency$index = $cycles / (t_last - t_first)\n"
         append deck "print frequency$index\ndestroy all\n"
         incr index
     }
@@ -253,14 +272,15 @@ proc rcref::dco_search_deck {codes} {
     return $deck
 }
 
-# Code nearest a target frequency: coarse from a sweep at fine 32, then
-# fine from the line through fine 0 and 63 at that coarse code.
+# Code nearest a target frequency: coarse from a sweep at fine 32 over four
+# cycles, then fine from the line through fine 0 and 63 at that coarse
+# code, over eight cycles.
 proc rcref::dco_search {dir targets} {
     set sweep {}
     for {set coarse 0} {$coarse < 16} {incr coarse} {
         lappend sweep [list $coarse 32]
     }
-    set coarse_f [dco_frequencies $dir dco_sweep $sweep]
+    set coarse_f [dco_frequencies $dir dco_sweep $sweep 4]
     set ends {}
     set picks {}
     foreach target $targets {
@@ -273,7 +293,7 @@ proc rcref::dco_search {dir targets} {
         lappend picks $best
         lappend ends [list $best 0] [list $best 63]
     }
-    set end_f [dco_frequencies $dir dco_fine $ends]
+    set end_f [dco_frequencies $dir dco_fine $ends 8]
     set codes {}
     foreach target $targets coarse $picks {f_low f_high} $end_f {
         set fine [expr {round(63.0 * ($target - $f_low) / ($f_high - $f_low))}]
