@@ -30,12 +30,12 @@ append control "let current_ua = -supply * 1e6\nprint current_ua enable\n.endc\n
 # The disabled window holds no clock edge, so reltol = 5e-3 leaves its
 # average alone. The enabled average moved by 0.8% under 5e-3 and by
 # 2.8% under KLU at tt, so that run keeps the older options.
+# Both keep a 200 ns step cap, since an average needs no edge timing.
 if {$mode eq "enabled"} {
-    set deck [rcref::whole_deck "$mode current" $pins 512 $t_stop 1 $control "reltol=2e-3 bypass=1"]
+    set deck [rcref::whole_deck "$mode current" $pins 512 $t_stop 1 $control "reltol=2e-3 bypass=1" 200]
 } else {
-    set deck [rcref::whole_deck "$mode current" $pins 512 $t_stop 1 $control "reltol=5e-3 bypass=1 klu"]
+    set deck [rcref::whole_deck "$mode current" $pins 512 $t_stop 1 $control "reltol=5e-3 bypass=1 klu" 200]
 }
-set deck [string map [list ".tran 1n ${t_stop}u 0 10n" ".tran 1n ${t_stop}u 0 200n"] $deck]
 set log [rcref::spice_run $dir current_$mode $deck]
 
 set current [rcref::figure $log current_ua]

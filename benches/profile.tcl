@@ -34,6 +34,7 @@ set settings {
     gear_klu    {method=gear klu} {}
     step_free   {reltol=2e-3 bypass=1} {" 0 10n\n" "\n"}
     step_5n     {reltol=2e-3 bypass=1} {" 0 10n\n" " 0 5n\n"}
+    step_1n     {reltol=2e-3 bypass=1 klu} {" 0 10n\n" " 0 1n\n"}
     logic_idle  {reltol=2e-3 bypass=1} {"xbuf_clk clk_a 0 0" "xbuf_clk 0 0 0"}
     ring_off    {reltol=2e-3 bypass=1} {}
 }
@@ -47,7 +48,8 @@ foreach {name options edits} $settings {
     if {$name eq "ring_off"} {
         dict set these en {0 0}
     }
-    set deck [rcref::whole_deck "profile, $name" $these 600 $stop_us 1 [control $name] $options]
+    # every setting starts from the 10 ns step cap that the runs first had
+    set deck [rcref::whole_deck "profile, $name" $these 600 $stop_us 1 [control $name] $options 10]
     dict set decks profile_$name [string map $edits $deck]
 }
 

@@ -43,12 +43,15 @@ proc rcref::pwl {points} {
 # Every logic output reaches the analog cells through a kit buffer, and
 # every pin the bench drives comes through 1 kohm into a kit buffer.
 # pins: dict of logic input -> list of {time_us level_0_or_1 ...}
-proc rcref::whole_deck {title pins code_in tstop_us tstep_ns extra {options ""}} {
+proc rcref::whole_deck {title pins code_in tstop_us tstep_ns extra {options ""} {tmax_ns ""}} {
     variable root
     variable whole_options
     variable whole_tmax_ns
     if {$options eq ""} {
         set options $whole_options
+    }
+    if {$tmax_ns eq ""} {
+        set tmax_ns $whole_tmax_ns
     }
     variable logic_in
     variable logic_out
@@ -131,7 +134,7 @@ proc rcref::whole_deck {title pins code_in tstop_us tstep_ns extra {options ""}}
     # capped at 1 ns: a 10 ns cap put the production-test codes 1.2 to 1.4%
     # off, at no saving (doc/failures/prodtest-code-search.rst).
     append deck "\n.option $options\n"
-    append deck ".tran ${tstep_ns}n ${tstop_us}u 0 ${whole_tmax_ns}n\n\n$extra\n.end\n"
+    append deck ".tran ${tstep_ns}n ${tstop_us}u 0 ${tmax_ns}n\n\n$extra\n.end\n"
     return $deck
 }
 
