@@ -33,13 +33,14 @@ proc rcref::spice_runs {dir jobs} {
         set channel [open [file join $dir $name.sp] w]
         puts $channel $deck
         close $channel
-        append script "ngspice -b $name.sp > $name.log 2>&1 & pids=\"\$pids \$!\"\n"
+        # user and system seconds of each process go to NAME.cpu
+        append script "{ time ngspice -b $name.sp > $name.log 2>&1 ; } 2> $name.cpu & pids=\"\$pids \$!\"\n"
         lappend names $name
     }
     append script "status=0\nfor pid in \$pids; do wait \$pid || status=1; done\nexit \$status\n"
     set here [pwd]
     cd $dir
-    set failed [catch {exec bash -c "pids=\n$script"} message]
+    set failed [catch {exec bash -c "TIMEFORMAT='%U %S'\npids=\n$script"} message]
     cd $here
     set logs {}
     foreach name $names {
