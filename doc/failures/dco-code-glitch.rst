@@ -8,3 +8,5 @@ Fix: each node's bank gates take the code through a pass gate that is open only 
 The first pass gates left each gate floating between windows. An off switch's gate was then lifted by its plate's swing, and the largest fine step at ff grew from 0.145% to 0.150%, over its 0.15% limit. A keeper on each gate holds it, and the step is 0.146% again. A weak always-on keeper (2 um long feedback inverter) first took its place, but at ss the code inverter lost the ratioed fight, so the coarse gates kept 0 and the ring ran 19% fast. The keeper's feedback is now switched off while its window is open.
 
 Kit latches were tried first. In simulation one of them lost its state as its gate closed, within one time step, and they tripled the bench's CPU time, so the pass gates replaced them.
+
+Each retimed gate also carries a 20 fF MIM hold capacitor, because a keeper of a few femtofarads could land in its other state within one long time step of the simulator (prodtest-code-search.rst). The shortest cycle with the capacitors is 0.9998 of the faster code's settled period at tt (``signoff sim signoff/rcref.toml dco_glitch --corner tt``, change at the fourth edge).
