@@ -12,7 +12,7 @@ set dir $env(SIGNOFF_DIR)
 set half [expr {[rcref::corner_value vdd] / 2.0}]
 
 # re-centre of rcref_ctrl
-set shift 38
+set shift 36
 set fine_high 56
 set fine_low 7
 

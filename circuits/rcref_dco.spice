@@ -10,22 +10,27 @@ xmn1b e1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xmp1m m1 s1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the stage 1 driver, long to cut leakage while disabled
 xmn1m m1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sharpens sense edge, drives the stage 1 driver
 
-* stage 1 driver and tapped resistor
-xmp1d d1 m1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong, keeps the fine lever mostly resistor
-xmn1d d1 m1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, keeps the fine lever mostly resistor
-xr1a d1 t1 vss sky130_fd_pr__res_high_po_0p69 l=3.25 $ sets fine bank lever
-xr1b t1 n1 vss sky130_fd_pr__res_high_po_0p35 l=37.3 $ rest of 40 kohm stage
-xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ node capacitance for 16.5 MHz
+* Stage 1 is stage 2 scaled by three: a third of its driver and resistor
+* resistance, three times its node capacitance and three coarse units a
+* step. Every node then keeps one waveform at every code, so the coarse step
+* counted in fine steps stays a ratio of unit counts (36) over codes and
+* corners.
+* stage 1 driver and resistor
+xmp1d d1 m1 vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three stage 2 drivers, see above
+xmn1d d1 m1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three stage 2 drivers, see above
+xr1 d1 n1 vss sky130_fd_pr__res_high_po_0p35 l=19.5 $ one segment of the stage 2 resistor
+xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=6 $ with the fine bank at mid code, three times n2
 cw1 n1 vss 4f $ estimated wire load
-cwt1 t1 vss 3f $ estimated wire load
 
 * stage 2
 xmp2s s2 n1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt and long, threshold near mid-rail, little crowbar
 xmn2s s2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit crowbar on slow node
 xmp2d d2 s2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ on-resistance well under ring resistor
 xmn2d d2 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on-resistance well under ring resistor
-xr2 d2 n2 vss sky130_fd_pr__res_high_po_0p35 l=39.3 $ 40 kohm stage
-xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ node capacitance for 16.5 MHz
+xr2a d2 r2a vss sky130_fd_pr__res_high_po_0p35 l=19.5 $ three stage 1 resistors
+xr2b r2a r2b vss sky130_fd_pr__res_high_po_0p35 l=19.5 $ three stage 1 resistors
+xr2c r2b n2 vss sky130_fd_pr__res_high_po_0p35 l=19.5 $ three stage 1 resistors
+xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=19 $ node capacitance for 15 MHz at mid code
 cw2 n2 vss 6f $ estimated wire load
 
 * stage 3
@@ -33,8 +38,10 @@ xmp3s s3 n2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.5
 xmn3s s3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit crowbar on slow node
 xmp3d d3 s3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ on-resistance well under ring resistor
 xmn3d d3 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on-resistance well under ring resistor
-xr3 d3 n3 vss sky130_fd_pr__res_high_po_0p35 l=39.3 $ 40 kohm stage
-xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ node capacitance for 16.5 MHz
+xr3a d3 r3a vss sky130_fd_pr__res_high_po_0p35 l=19.5 $ three stage 1 resistors
+xr3b r3a r3b vss sky130_fd_pr__res_high_po_0p35 l=19.5 $ three stage 1 resistors
+xr3c r3b n3 vss sky130_fd_pr__res_high_po_0p35 l=19.5 $ three stage 1 resistors
+xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=19 $ node capacitance for 15 MHz at mid code
 cw3 n3 vss 4f $ estimated wire load
 
 * coarse code inverters
@@ -55,7 +62,7 @@ xmnc3 gc3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * by its plate's swing. The windows
 * stay open while disabled, so the code reaches the banks and the precharge
 * before the ring starts.
-xopen1 d1 d3 en vss vss vdda vdda open1 sky130_fd_sc_hd__o21ai_1 $ n1 and tap: from n2 falling to n3 falling
+xopen1 d1 d3 en vss vss vdda vdda open1 sky130_fd_sc_hd__o21ai_1 $ n1: from n2 falling to n3 falling
 xopen2 m1 d2 en vss vss vdda vdda open2 sky130_fd_sc_hd__o21ai_1 $ n2: from n3 falling to n1 rising
 xinvd2 d2 vss vss vdda vdda d2b sky130_fd_sc_hd__inv_1
 xopen3 d2b d3 en vss vss vdda vdda open3 sky130_fd_sc_hd__o21ai_1 $ n3: from n1 rising to n2 rising
@@ -243,28 +250,28 @@ xchf5 qf5 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
 * level with its node and never swings below ground to forward-bias the switch drain
 
 * coarse bank on n1
-xcc10 n1 bc10 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.60 $ one coarse unit a node
-xcc11 n1 bc11 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=5.35 $ two coarse units a node
-xcc12 n1 bc12 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=10.85 $ four coarse units a node
-xcc13 n1 bc13 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=21.85 $ eight coarse units a node
-xmsc10 bc10 q1c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsc11 bc11 q1c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsc12 bc12 q1c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmsc13 bc13 q1c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmqc10 bc10 en hc10 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xcc10 n1 bc10 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=3 $ copies of the 2 um unit, exactly binary
+xcc11 n1 bc11 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=6 $ copies of the 2 um unit, exactly binary
+xcc12 n1 bc12 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=12 $ copies of the 2 um unit, exactly binary
+xcc13 n1 bc13 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=24 $ copies of the 2 um unit, exactly binary
+xmsc10 bc10 q1c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc11 bc11 q1c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc12 bc12 q1c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmsc13 bc13 q1c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
+xmqc10 bc10 en hc10 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
 xmhc10 hc10 q1c0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqc11 bc11 en hc11 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmqc11 bc11 en hc11 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
 xmhc11 hc11 q1c1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqc12 bc12 en hc12 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmqc12 bc12 en hc12 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
 xmhc12 hc12 q1c2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqc13 bc13 en hc13 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
+xmqc13 bc13 en hc13 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
 xmhc13 hc13 q1c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 
 * coarse bank on n2
-xcc20 n2 bc20 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.60 $ one coarse unit a node
-xcc21 n2 bc21 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=5.35 $ two coarse units a node
-xcc22 n2 bc22 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=10.85 $ four coarse units a node
-xcc23 n2 bc23 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=21.85 $ eight coarse units a node
+xcc20 n2 bc20 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 $ copies of the 2 um unit, exactly binary
+xcc21 n2 bc21 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ copies of the 2 um unit, exactly binary
+xcc22 n2 bc22 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ copies of the 2 um unit, exactly binary
+xcc23 n2 bc23 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ copies of the 2 um unit, exactly binary
 xmsc20 bc20 q2c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmsc21 bc21 q2c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmsc22 bc22 q2c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
@@ -279,10 +286,10 @@ xmqc23 bc23 en hc23 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=
 xmhc23 hc23 q2c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 
 * coarse bank on n3
-xcc30 n3 bc30 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.60 $ one coarse unit a node
-xcc31 n3 bc31 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=5.35 $ two coarse units a node
-xcc32 n3 bc32 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=10.85 $ four coarse units a node
-xcc33 n3 bc33 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=21.85 $ eight coarse units a node
+xcc30 n3 bc30 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 $ copies of the 2 um unit, exactly binary
+xcc31 n3 bc31 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ copies of the 2 um unit, exactly binary
+xcc32 n3 bc32 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ copies of the 2 um unit, exactly binary
+xcc33 n3 bc33 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ copies of the 2 um unit, exactly binary
 xmsc30 bc30 q3c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmsc31 bc31 q3c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmsc32 bc32 q3c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
@@ -296,7 +303,10 @@ xmhc32 hc32 q3c2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xmqc33 bc33 en hc33 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
 xmhc33 hc33 q3c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 
-* fine bank on the stage 1 tap
+* Fine bank on n1. Three units from each unit's bottom plate to vss leave a
+* quarter of the unit switched, so a fine step is a twelfth of a coarse unit
+* on n2. A switched-out plate swings a quarter of n1's swing and stays inside
+* the rails.
 xmpf0 gf0 f0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xmnf0 gf0 f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xmpf1 gf1 f1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
@@ -309,12 +319,18 @@ xmpf4 gf4 f4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xmnf4 gf4 f4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xmpf5 gf5 f5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 xmnf5 gf5 f5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xcf0 t1 bf0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ smallest unit
-xcf1 t1 bf1 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.15 $ two fine units
-xcf2 t1 bf2 sky130_fd_pr__cap_mim_m3_1 w=2 l=8.45 $ four fine units
-xcf3 t1 bf3 sky130_fd_pr__cap_mim_m3_1 w=2 l=17.05 $ eight fine units
-xcf4 t1 bf4 sky130_fd_pr__cap_mim_m3_1 w=2 l=34.25 $ sixteen fine units
-xcf5 t1 bf5 sky130_fd_pr__cap_mim_m3_1 w=2 l=68.65 $ thirty-two fine units
+xcf0 n1 bf0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 $ copies of the 2 um unit, exactly binary
+xgf0 bf0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=3 $ three units a fine unit
+xcf1 n1 bf1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ copies of the 2 um unit, exactly binary
+xgf1 bf1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=6 $ three units a fine unit
+xcf2 n1 bf2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ copies of the 2 um unit, exactly binary
+xgf2 bf2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=12 $ three units a fine unit
+xcf3 n1 bf3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 $ copies of the 2 um unit, exactly binary
+xgf3 bf3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=24 $ three units a fine unit
+xcf4 n1 bf4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ copies of the 2 um unit, exactly binary
+xgf4 bf4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=48 $ three units a fine unit
+xcf5 n1 bf5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=32 $ copies of the 2 um unit, exactly binary
+xgf5 bf5 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=96 $ three units a fine unit
 xmsf0 bf0 qf0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmsf1 bf1 qf1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmsf2 bf2 qf2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count

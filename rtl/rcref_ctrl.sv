@@ -28,7 +28,7 @@ module rcref_ctrl (
     // fine window and the designed coarse-to-fine ratio
     localparam logic signed [7:0] FINE_HIGH = 8'sd56;
     localparam logic signed [7:0] FINE_LOW = 8'sd8;
-    localparam logic signed [7:0] FINE_SHIFT = 8'sd38;
+    localparam logic signed [7:0] FINE_SHIFT = 8'sd36;
     localparam logic signed [7:0] FINE_TOP = 8'sd63;
 
     // synchronisers

@@ -15,7 +15,7 @@ module ctrl_loop_tb;
     logic [5:0] fine;
     logic [9:0] code_out;
 
-    localparam int FINE_SHIFT = 38;
+    localparam int FINE_SHIFT = 36;
 
     int passed = 0;
     int failed = 0;
