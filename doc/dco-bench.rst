@@ -13,7 +13,7 @@ The dco bench (benches/dco.tcl) runs rcref_dco alone as it sits on the macro: en
      - c,0 and c,63 for c = 0 to 15
      - 1
    * - Re-centre
-     - c,56 and c + 1,18 for c = 0 to 14, c,7 and c - 1,45 for c = 1 to 15
+     - c,56 and c + 1,20 for c = 0 to 14, c,7 and c - 1,43 for c = 1 to 15
      - 1
    * - Mid code
      - 8,32, with the period 1 us after enable and the disabled current
@@ -62,10 +62,25 @@ The figures below come from ``signoff sim signoff/rcref.toml dco`` at the corner
      - 16.8
      - 8.9
      - ff
-   * - The same with switched keepers on the bank gates (the present bench and DCO)
+   * - The same with switched keepers on the bank gates, fine bank on the stage 1 tap
      - 157
      - 28.5
      - 14.8
+     - ff
+   * - Stage 1 scaled from stage 2, fine bank on n1, banks of identical units (the present bench and DCO)
+     - 157
+     - 31.3
+     - 16.3
+     - tt
+   * - The same
+     - 157
+     - 33.1
+     - 17.1
+     - ss
+   * - The same
+     - 157
+     - 28.3
+     - 14.9
      - ff
 
 The sweep got dearer for two reasons. The re-centre codes add 60 transients, and the DCO with bank retiming costs 2.2 times the CPU of the old one for each code (four codes of the fine sweep at tt: 31 s against 14 s). Most of that is the window gates, whose edges cut the time step twice a cycle each, and the keepers on the bank gates added half as much again at ff.
@@ -78,24 +93,31 @@ Figures
 
    * - Figure
      - Old bench, old DCO, tt
+     - Present bench, tapped fine bank, ff
      - Present bench and DCO, ff
    * - Least fine span (coarse steps)
      - 1.8652
      - 1.8746
+     - 1.7969
    * - Largest fine step (%)
      - 0.1372
      - 0.1445
+     - 0.1175
    * - Re-centre jump (%)
      - not measured
      - 0.693
+     - 0.0824
    * - Mid code frequency (MHz)
      - 15.252
      - 19.673
+     - 20.615
    * - Supply current at mid code (uA)
      - 37.36
      - 56.31
+     - 48.85
    * - Disabled current (nA)
      - 0.567
      - 114.8
+     - 115.3
 
 At tt the pass-gate DCO without keepers gave a least fine span of 1.8507, a largest fine step of 0.1338%, a re-centre jump of 0.549% and a settled period 0.5% longer than the old DCO at codes 7,63 and 8,0 (dco_glitch bench, tt). The old DCO's largest fine step at ff was 0.1448% (clean-clone sign-off run).

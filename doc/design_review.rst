@@ -199,11 +199,12 @@ signoff/pending.
        corners, while the re-centre shift is 38, so a re-centre jumps the
        frequency by up to 0.7%.
      - medium
-     - Not fixed. The banks need identical units for every bit and coarse
-       and fine steps that act through the same mechanism
+     - Every bank weight is a count of identical MIM units, the fine bank
+       sits on n1, and stage 1 is stage 2 scaled by three, so the coarse
+       step is 36 fine steps at every code and corner and the shift is 36
        (failures/dco-recentre-jump.rst).
      - The dco bench prints the largest re-centre jump at every corner
-       (row dco_recentre_jump, at most 0.2%, pending).
+       (row dco_recentre_jump, at most 0.2%).
    * - R3-7
      - A supply dip that stopped the beta multiplier while en stayed high
        left it at zero current for good, because the start-up fired only
