@@ -54,7 +54,7 @@ signoff/pending.
      - The 10-bit code drops about 2.4% at every coarse boundary.
      - medium
      - Coarse and fine are separate fields in rcref_ctrl. Fine above 55
-       steps coarse up and fine down by 38, fine below 8 the reverse, and
+       steps coarse up and fine down by 36, fine below 8 the reverse, and
        the code clamps at both ends.
      - The dco bench prints f(c, 63)/f(c + 1, 0) for every coarse code.
        The model run at fine 62 waits for the model.
@@ -68,8 +68,10 @@ signoff/pending.
      - A 0.1% fine step from 9 fF MIM units on a full ring node needs over
        8 pF and 160 uA.
      - high
-     - The fine bank hangs at a tap near the driven end of a stage
-       resistor.
+     - Each fine unit has three units from its bottom plate to vss, so
+       its switch moves a quarter of a unit, and it sits on n1, whose
+       stage is stage 2 scaled by three. A fine step is then a twelfth of
+       a unit on n2 (R3-6).
      - The dco bench prints the ring's supply current and the largest fine
        step.
    * - DR-6

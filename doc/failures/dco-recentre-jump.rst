@@ -58,6 +58,10 @@ Attempts
      - 1.623
      - 1.622
      - 1.610
+   * - Shortest cycle over a code change against the settled period (dco_glitch)
+     - 0.9993
+     - 0.9998
+     - 0.9989
 
-Each column comes from ``signoff sim signoff/rcref.toml dco --corner CORNER``. The coarse step counts 34.8 to 35.9 fine codes over every code and corner, against 28.9 to 38.8 before. The worst jump is the downward re-centre from coarse 15 at ss. The fine bank moves n1 by up to 16 units, a quarter of n1 at the top coarse code, so n1 leaves its scaled value there, the fine steps are slightly uneven and the two re-centre spans (20 to 56 and 7 to 43) differ.
+Each column comes from ``signoff sim signoff/rcref.toml dco --corner CORNER``, and the last row from the dco_glitch bench in the same way. The coarse step counts 34.8 to 35.9 fine codes over every code and corner, against 28.9 to 38.8 before. The worst jump is the downward re-centre from coarse 15 at ss. The fine bank moves n1 by up to 16 units, a quarter of n1 at the top coarse code, so n1 leaves its scaled value there, the fine steps are slightly uneven and the two re-centre spans (20 to 56 and 7 to 43) differ.
 
