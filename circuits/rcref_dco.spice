@@ -18,7 +18,7 @@ xmn1m m1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * stage 1 driver and resistor
 xmp1d d1 m1 vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three stage 2 drivers, see above
 xmn1d d1 m1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three stage 2 drivers, see above
-xr1 d1 n1 vss sky130_fd_pr__res_high_po_0p35 l=19.5 $ one segment of the stage 2 resistor
+xr1 d1 n1 vss sky130_fd_pr__res_high_po_0p35 l=17.4 $ one segment of the stage 2 resistor, length places the code range over 0.9 to 1.1 times the null at ss and ff
 xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=6 $ with the fine bank at mid code, three times n2
 cw1 n1 vss 4f $ estimated wire load
 
@@ -27,10 +27,10 @@ xmp2s s2 n1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.5
 xmn2s s2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit crowbar on slow node
 xmp2d d2 s2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ on-resistance well under ring resistor
 xmn2d d2 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on-resistance well under ring resistor
-xr2a d2 r2a vss sky130_fd_pr__res_high_po_0p35 l=19.5 $ three stage 1 resistors
-xr2b r2a r2b vss sky130_fd_pr__res_high_po_0p35 l=19.5 $ three stage 1 resistors
-xr2c r2b n2 vss sky130_fd_pr__res_high_po_0p35 l=19.5 $ three stage 1 resistors
-xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=19 $ node capacitance for 15 MHz at mid code
+xr2a d2 r2a vss sky130_fd_pr__res_high_po_0p35 l=17.4 $ three stage 1 resistors
+xr2b r2a r2b vss sky130_fd_pr__res_high_po_0p35 l=17.4 $ three stage 1 resistors
+xr2c r2b n2 vss sky130_fd_pr__res_high_po_0p35 l=17.4 $ three stage 1 resistors
+xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=19 $ node capacitance for 16.5 MHz at mid code
 cw2 n2 vss 6f $ estimated wire load
 
 * stage 3
@@ -38,10 +38,10 @@ xmp3s s3 n2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.5
 xmn3s s3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit crowbar on slow node
 xmp3d d3 s3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ on-resistance well under ring resistor
 xmn3d d3 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on-resistance well under ring resistor
-xr3a d3 r3a vss sky130_fd_pr__res_high_po_0p35 l=19.5 $ three stage 1 resistors
-xr3b r3a r3b vss sky130_fd_pr__res_high_po_0p35 l=19.5 $ three stage 1 resistors
-xr3c r3b n3 vss sky130_fd_pr__res_high_po_0p35 l=19.5 $ three stage 1 resistors
-xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=19 $ node capacitance for 15 MHz at mid code
+xr3a d3 r3a vss sky130_fd_pr__res_high_po_0p35 l=17.4 $ three stage 1 resistors
+xr3b r3a r3b vss sky130_fd_pr__res_high_po_0p35 l=17.4 $ three stage 1 resistors
+xr3c r3b n3 vss sky130_fd_pr__res_high_po_0p35 l=17.4 $ three stage 1 resistors
+xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=19 $ node capacitance for 16.5 MHz at mid code
 cw3 n3 vss 4f $ estimated wire load
 
 * coarse code inverters
