@@ -175,3 +175,95 @@ the 30 minutes and 200 CPU-minutes that CI aims at. signoff/integrator.toml
 took 98 s and signoff/rcref.toml 3006 s. The aim is not met, and stands in
 signoff/pending as ci_time. On a 2-core machine the same run would take
 about three hours, over CI's 120-minute limit.
+
+Second pass
+-----------
+
+The DCO's retimed bank gates got hold capacitors and the whole-circuit
+runs a 1 ns step cap (failures/prodtest-code-search.rst), which cost no CPU
+time in the production test at tt. The other changes:
+
+- The wake period is read on the DCO alone (rcref::dco_deck, the dco
+  bench's options, 4 us from enable) instead of a whole-circuit run of
+  7.3 us under gear. Nothing but vdda and the code pins feeds the ring,
+  and the whole-circuit figure was mostly time-step error (0.163% at tt
+  there, 0.0011% on the DCO alone in ``signoff sim signoff/rcref.toml wake
+  --corner tt``). The bias error 1 us after enable comes from the decision
+  run, which starts from the same disabled state.
+- The code search reads four cycles at each coarse code and eight at the
+  two fine ends, in runs that stop at the last edge needed down to 7 MHz,
+  instead of ten cycles in 2.5 us runs.
+- dco_glitch changes the code at the fourth rising edge and runs 6.5 cycles
+  past it, against the eighth edge and 9.5 cycles. At tt it read 0.9998
+  against 0.9997 before (5.5 CPU minutes).
+- The dco bench stops each code 0.4 periods after its last n2 edge with 6%
+  margin, against 0.7 periods and 10%. At tt it read a fine span of 1.8493,
+  a fine step of 0.136% and a re-centre jump of 0.5423%, against 1.8472,
+  0.1350% and 0.5407% in the run before, with the hold capacitors added.
+
+Each ngspice process of a command bench leaves its user and system seconds
+in NAME.cpu beside its log. The table sums them for each bench and corner
+from the clean-clone run of .ci/run at commit 9fb6908, in which the
+benches of every corner ran at once, 15 ngspice processes on 8 cores at the
+peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Total
+   * - dco
+     - 34.9
+     - 37.4
+     - 34.2
+     - 106.6
+   * - prodtest
+     - 24.9
+     - 26.0
+     - 26.0
+     - 76.9
+   * - wake
+     - 22.3
+     - 22.3
+     - 21.3
+     - 65.9
+   * - null (tt with five samples)
+     - 32.1
+     - 6.3
+     - 5.5
+     - 43.9
+   * - dco_glitch
+     - 5.7
+     - 6.9
+     - 4.0
+     - 16.6
+   * - enabled_current
+     - 11.1
+     -
+     -
+     - 11.1
+   * - disabled_current
+     -
+     -
+     - 2.4
+     - 2.4
+
+Those sum to 323.4 CPU minutes, and .ci/run printed 333.3 CPU-minutes and
+47 minutes of wall time, against 363.4 and 51 before. The rest is the
+plain-deck benches, the layout, extraction and the logic tests. The aim of
+200 CPU-minutes and 30 minutes is still missed.
+
+The whole-circuit transients set the floor. At about 0.5 CPU minutes a
+simulated microsecond under this load, the production test's two runs
+(17 to 25 us each), the wake decisions (24 to 37 us) and the enabled
+current (14 us) take about 120 CPU minutes over the three corners, with
+no run shorter than its row needs. The dco bench needs gear, reltol =
+1e-4, trtol = 1 and a 0.25 ns step cap to resolve a 0.1% fine step: a
+0.5 ns cap saved 11% of a four-code run and moved single fine steps by up
+to 8%. Running the codes of the dco bench one after another in a single
+transient, with the code changed through the timed banks, read periods
+within 0.003% of the restarted runs, and would save about a third of the
+bench. It is not built yet.

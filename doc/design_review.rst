@@ -173,9 +173,12 @@ signoff/pending.
        between windows (failures/dco-code-glitch.rst).
      - The dco_glitch bench flips the largest coarse and fine bits at twelve
        phases of the ring at every corner (row dco_glitch, at least 0.9 of
-       the settled period). With the timed banks the production test's
-       codes land off their offsets in the whole circuit
-       (failures/prodtest-code-search.rst, pending).
+       the settled period). The timed banks first put the production
+       test's codes off their offsets, because a keeper could flip within
+       one long time step. Each bank gate now has a 20 fF hold capacitor,
+       and the whole-circuit runs and the code search cap their steps
+       (failures/prodtest-code-search.rst), so prodtest meets its rows at
+       every corner.
    * - R3-4
      - A clean-clone run of .ci/run took 57 minutes of wall time and 376
        CPU-minutes on 8 cores, so a 2-core machine would pass CI's
@@ -185,8 +188,10 @@ signoff/pending.
        showed the figure stays put, the DCO sweep runs in two processes,
        and the null transients use KLU.
      - .ci/run prints its wall time and CPU total. The clean-clone run took
-       51 minutes and 363.4 CPU-minutes, so the aim is not met (pending
-       ``ci_time``). The per-bench figures are in ci-time.rst.
+       51 minutes and 363.4 CPU-minutes, and after a second pass (the wake
+       period on the DCO alone, shorter searches and stops) 47 minutes and
+       333.3 CPU-minutes, so the aim is not met (pending ``ci_time``). The
+       per-bench figures are in ci-time.rst.
    * - R3-5
      - A load or test request at n = 31 set reset_next on the edge that
        cleared it, so rst_int never followed.

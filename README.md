@@ -34,7 +34,7 @@ after Accelerated Aging" (sections II.A and II.C).
 | rcref_bridge | circuits/rcref_bridge.spice | Two Wien bridges, one a side, and their 1/16 attenuators |
 | rcref_integrator | circuits/rcref_integrator.spice, layout/rcref_integrator.tcl | Telescopic OTA with resistive degeneration, four folded-cascode gain boosters, triode CMFB, input chopper at the pair's gates and output chopper between the boosted cascodes and Cint = 8 pF a side, reset. Drawn in Magic from the PDK's device generators (doc/layout.rst) |
 | rcref_latch | circuits/rcref_latch.spice | StrongARM comparator and SR latch |
-| rcref_dco | circuits/rcref_dco.spice | Three-stage RC-loaded inverter ring, 4-bit coarse and 6-bit fine MIM banks whose gates take a new code only while their node is low |
+| rcref_dco | circuits/rcref_dco.spice | Three-stage RC-loaded inverter ring with stage 1 scaled from stage 2 by three, 4-bit coarse and 6-bit fine banks of identical MIM units on the ring nodes (a coarse step is 36 fine steps), whose gates take a new code only while their node is low |
 | rcref_analog | circuits/rcref_analog.spice | The cells above joined as on the macro, included by the whole-circuit benches |
 | rcref_ctrl | rtl/rcref_ctrl.sv | Counter and timing, run and wake, test mode, decision register, loop integrator |
 
@@ -54,41 +54,43 @@ after Accelerated Aging" (sections II.A and II.C).
 
 ## Results
 
-Figures from the clean-clone run of .ci/run on 2026-12-20, whose
-`signoff run signoff/rcref.toml` ended SIGNOFF OPEN and `signoff run
-signoff/integrator.toml` ended SIGNOFF PASS (the runs' spec/table.md).
-The run took 51 minutes of wall time and 363.4 CPU-minutes on 8 cores.
-Rows not met stand in signoff/pending with their reason. The integrator
-core is drawn, and every bench that holds it simulates its extracted
-netlist (capacitance only). Every other block is simulated from its
-schematic. The booster and common-mode loops are opened in the core's
-schematic parts, because the extracted core is flat. Margin is the distance
-from the worst figure to the nearer limit.
+Figures from the clean-clone run of .ci/run on 2026-12-20 at commit
+9fb6908, whose `signoff run signoff/rcref.toml` ended SIGNOFF OPEN and
+`signoff run signoff/integrator.toml` ended SIGNOFF PASS (the runs'
+spec/table.md). The run took 47 minutes of wall time and 333.3 CPU-minutes
+on 8 cores. Every row whose bench is built is met at its corners, except
+the enabled current, whose total waits for the routed logic's power. Rows
+not met or not built yet stand in signoff/pending with their reason. The integrator core is
+drawn, and every bench that holds it simulates its extracted netlist
+(capacitance only). Every other block is simulated from its schematic. The
+booster and common-mode loops are opened in the core's schematic parts,
+because the extracted core is flat, and the wake period is read on the DCO
+alone (benches/wake.tcl). Margin is the distance from the worst figure to
+the nearer limit.
 
-The production-test rows read no value, because the bench stops at tt and
-ff when a code lands outside 8 to 12% from 32 times the null. At ss it
-gave means of 0.75 and 0.25 at +10.44% and -9.99%. The cause lies in the
-DCO code search (doc/failures/prodtest-code-search.rst).
+The production test's codes reached +9.90% and -9.85% from 32 times the
+computed null at tt, +10.01% and -9.63% at ss, and +11.48% and -9.28% at
+ff, inside the bench's 8 to 12%.
 
 | Row | Limit | Worst | Unit | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Bitstream mean, code about 10% above the null, at typical | at least 0.51 |  |  |  |  |  | not measured |
-| Bitstream mean, code about 10% below the null, at typical | at most 0.49 |  |  |  |  |  | not measured |
-| Bitstream mean, code about 10% above the null | at least 0.51 |  |  |  |  |  | not measured |
-| Bitstream mean, code about 10% below the null | at most 0.49 |  |  |  |  |  | not measured |
+| Bitstream mean, code about 10% above the null, at typical | at least 0.51 | 0.875 |  | tt | 0.365 | extracted core, other blocks schematic | met |
+| Bitstream mean, code about 10% below the null, at typical | at most 0.49 | 0.25 |  | tt | 0.24 | extracted core, other blocks schematic | met |
+| Bitstream mean, code about 10% above the null | at least 0.51 | 0.625 |  | ss | 0.115 | extracted core, other blocks schematic | met |
+| Bitstream mean, code about 10% below the null | at most 0.49 | 0.375 |  | ff | 0.115 | extracted core, other blocks schematic | met |
 | Null against the computed square-wave null, before trim | at least -1, at most 1 | 0.22381 | % | ss | 0.7762 | extracted core, other blocks schematic | met |
 | Null against the computed square-wave null, mismatch at typical | at least -1, at most 1 | 0.25268 | % | tt sample 2 | 0.7473 | extracted core, other blocks schematic | met |
 | OTA DC gain, least over a ±0.3 V differential output swing | at least 80 | 103.12 | dB | ff | 23.12 | extracted core | met |
 | Phase margin of the NMOS-cascode gain booster loop | at least 55 | 83.281 | deg | ff | 28.28 | schematic (loops opened in the core's parts) | met |
 | Phase margin of the PMOS-cascode gain booster loop | at least 55 | 77.817 | deg | ff | 22.82 | schematic (loops opened in the core's parts) | met |
 | Phase margin of the integrator's common-mode loop | at least 45 | 85.614 | deg | ff | 40.61 | schematic (loops opened in the core's parts) | met |
-| Fine bank span in coarse steps, least over the coarse codes | at least 1.5 | 1.6214 | steps | ss | 0.1214 | schematic | met |
-| Largest fine step | at most 0.15 | 0.1445 | % | ff | 0.0055 | schematic | met |
-| DCO period error from 1 us after enable, retained code | at most 0.5 | 0.3697 | % | ff | 0.1303 | extracted core, other blocks schematic | met |
-| Bias current error 1 us after enable from a zero state | at most 5 | 0.26577 | % | ss | 4.734 | extracted core, other blocks schematic | met |
-| Ones among the first 16 decisions after enable | at least 1, at most 15 | 11 |  | tt | 4 | extracted core, other blocks schematic | met |
+| Fine bank span in coarse steps, least over the coarse codes | at least 1.5 | 1.7609 | steps | ss | 0.2609 | schematic | met |
+| Largest fine step | at most 0.15 | 0.1257 | % | tt | 0.0243 | schematic | met |
+| DCO period error from 1 us after enable, retained code | at most 0.5 | 0.039146 | % | ff | 0.4609 | schematic (DCO alone) | met |
+| Bias current error 1 us after enable from a zero state | at most 5 | 0.11631 | % | ff | 4.884 | extracted core, other blocks schematic | met |
+| Ones among the first 16 decisions after enable | at least 1, at most 15 | 10 |  | tt | 5 | extracted core, other blocks schematic | met |
 | Enabled current, analog on transistors plus routed logic | at most 180 |  | uA |  |  |  | not measured |
-| Disabled analog current | at most 1 | 0.56179 | uA | ff | 0.4382 | extracted core, other blocks schematic | met |
+| Disabled analog current | at most 1 | 0.56218 | uA | ff | 0.4378 | extracted core, other blocks schematic | met |
 | The loop locks on the model | at least 1 |  |  |  |  |  | not measured |
 | Settled code's distance from the nearer end of the range | at least 64 |  | codes |  |  |  | not measured |
 | Model null against the transistors' null | at least -0.3, at most 0.3 |  | % |  |  |  | not measured |
@@ -101,8 +103,8 @@ DCO code search (doc/failures/prodtest-code-search.rst).
 | Bias current error 5 us after a supply dip to 1.0 V with en high | at most 5 | 0.01079 | % | ss | 4.989 | schematic | met |
 | Bias current error 5 us after a supply dip to 0.4 V with en high | at most 5 | 0.062359 | % | ss | 4.938 | schematic | met |
 | Start-up branch current once the bias runs | at most 100 | 59.201 | nA | ff | 40.8 | schematic | met |
-| Shortest clock cycle over a code change against the settled period | at least 0.9 | 0.9989 |  | ff | 0.0989 | schematic | met |
-| Largest frequency jump of a coarse re-centre | at most 0.2 | 0.693 | % | ff | -0.493 | schematic | missed |
+| Shortest clock cycle over a code change against the settled period | at least 0.9 | 0.9983 |  | ff | 0.0983 | schematic | met |
+| Largest frequency jump of a coarse re-centre | at most 0.2 | 0.1349 | % | ss | 0.0651 | schematic | met |
 
 
 The drawn core on its own (signoff/integrator.toml): zero DRC errors, an
