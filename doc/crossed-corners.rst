@@ -140,8 +140,8 @@ Bridge
      - 0.02058
 
 With the passives crossed against the transistors the null spans 368 to
-671 kHz, so the loop needs the DCO from 11.8 to 21.5 MHz. The DCO's own
-RC tracks the bridge, which the crossed DCO run would show.
+671 kHz, so the loop needs the DCO from 11.8 to 21.5 MHz. The DCO's range
+at each crossing is in the DCO table below.
 
 Integrator
 ----------
@@ -200,27 +200,60 @@ Latch
 DCO
 ---
 
-The dco bench takes about 7 CPU minutes a corner, and was run at one
-crossing alone (``signoff sim signoff/rcref.toml dco --corner ss --at
-vdd=1.98 --at vddd=1.98``).
+The dco bench was run once at each crossing on the present DCO (banks of
+identical units, 17.4 um ring resistor segments), by the commands above
+with ``dco`` as the bench, four at once. The last row is 0.9 to 1.1 times
+32 times the computed null of the null table below, the range that the
+production test and the loop need.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - ss 1.98 V
+     - ff 1.62 V
+     - ss_rclow
+     - ff_rchigh
    * - Fine span in coarse steps (at least 1.5)
-     - 1.926
+     - 1.7698
+     - 1.7843
+     - 1.7925
+     - 1.7552
    * - Largest fine step (%, at most 0.15)
-     - 0.1502, missed
+     - 0.1267
+     - 0.1181
+     - 0.1044
+     - 0.1241
+   * - Re-centre jump (%, at most 0.2)
+     - 0.1442
+     - 0.0700
+     - 0.0543
+     - 0.1725
    * - Range (MHz)
-     - 10.0 to 17.9
+     - 10.68 to 17.62
+     - 16.78 to 26.62
+     - 16.19 to 25.13
+     - 10.06 to 16.84
+   * - Needed (MHz)
+     - 12.06 to 14.75
+     - 18.80 to 22.98
+     - 20.31 to 24.82
+     - 11.16 to 13.65
+   * - Supply current at mid code (uA)
+     - 36.6
+     - 36.5
+     - 32.9
+     - 43.0
 
-At ss with 1.98 V the largest fine step is 0.1502%, just over the row's
-0.15%, so the DCO misses a row there that it meets at every locked corner.
-This run was made on the DCO before its bank switching was timed to the
-ring, and was not repeated on the present DCO. ff 1.62 V, ss_rclow and
-ff_rchigh are not run for the DCO.
+Every DCO row is met at every crossing, and the range holds the needed
+codes everywhere, with the least room at the top for ss_rclow (1.3%).
+
+The DCO before its banks were rebuilt (fine bank on the stage 1 tap, 19.5
+um segments, hold capacitors on the bank gates) missed two rows at the
+crossings in the same commands: a fine span of 1.4822 at ss_rclow and a
+largest fine step of 0.1668% at ff_rchigh. Its re-centre jump there was
+0.43 to 1.24%. Its fine step at ss with 1.98 V was 0.1474%, and before its
+bank switching was timed to the ring 0.1502%.
 
 Null
 ----

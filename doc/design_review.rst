@@ -48,8 +48,8 @@ signoff/pending.
        test). The wake bench wakes the whole circuit from its disabled state.
        ``make wake-closed-loop`` wakes the whole circuit in closed-loop
        mode with Cint precharged to the rails and en falling at two counter
-       phases, and held the code within 1 of the kept code at tt (ss and ff
-       pending as ``dr2_closed_loop_wake``).
+       phases, and held the code within 1 of the kept code at tt, ss and ff
+       (wake-closed-loop.rst).
    * - DR-3
      - The 10-bit code drops about 2.4% at every coarse boundary.
      - medium

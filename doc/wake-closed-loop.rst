@@ -20,8 +20,11 @@ alone.
 Results
 -------
 
-``make wake-closed-loop WAKE_CORNERS=tt`` (the bench benches/wake_closed_loop.tcl
-through a configuration written to build/).
+``make wake-closed-loop`` (the bench benches/wake_closed_loop.tcl through a
+configuration written to build/), with WAKE_CORNERS set to one corner in
+each of two copies run at once for ss and ff, on the present DCO. The tt
+run came before the DCO's hold capacitors, its rebuilt banks and its
+shorter resistors.
 
 .. list-table::
    :header-rows: 1
@@ -32,17 +35,30 @@ through a configuration written to build/).
      - en falls near n = 26
      - Cint at the end of the precharge
      - Result
-
    * - tt
      - 675
      - -1
      - 0
      - 1.69 V
      - within 2 codes
+   * - ss
+     - 812
+     - 0
+     - -1
+     - 1.11 V
+     - within 2 codes
+   * - ff
+     - 352
+     - -1
+     - -1
+     - 1.18 V
+     - within 2 codes
 
 The run at tt took 18.3 CPU minutes (two runs of 30.8 us at once, 9.9
-minutes of wall time). The code of 674 read after the wake in the first
-run is the loop's own step across a fine code, which the kept fraction
-allows, and not a corrupted carry.
-
-ss and ff were not run yet.
+minutes of wall time), and those at ss and ff 28.2 and 26.7 CPU minutes
+with the code search, beside other simulations. The code read one below
+the loaded code after a wake is the loop's own step across a fine code,
+which the kept fraction allows, and not a corrupted carry. At the end of
+the precharge Cint held 1.11 V at ss and 1.18 V at ff, above the bench's
+floor of half the supply but well short of the 1.69 V at tt. Why was not
+looked into.

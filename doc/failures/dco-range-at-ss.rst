@@ -51,6 +51,10 @@ signoff/rcref.toml dco`` at each corner, on a copy).
      - 51.75
 
 At 17.8 um the top at ss cleared 14.74 MHz by 1.5% and the bottom at ff lay
-5.6% under 18.80 MHz, so the final 17.4 um splits the two margins. The
+5.6% under 18.80 MHz, so the final 17.4 um splits the two margins. In the
+clean-clone CI run at commit 9fb6908 the DCO spans 13.21 to 21.38 MHz at
+tt, 9.41 to 15.21 MHz at ss (3.2% over 14.74 MHz) and 18.06 to 29.00 MHz at
+ff (3.9% under 18.80 MHz), and the production test meets its rows at every
+corner. The
 range ratio of about 1.62 leaves little more room, because the ring and
 the bridge do not track from ss to ff.
