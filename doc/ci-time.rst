@@ -253,8 +253,12 @@ peak.
 
 Those sum to 323.4 CPU minutes, and .ci/run printed 333.3 CPU-minutes and
 47 minutes of wall time, against 363.4 and 51 before. The rest is the
-plain-deck benches, the layout, extraction and the logic tests. The aim of
-200 CPU-minutes and 30 minutes is still missed.
+plain-deck benches, the layout, extraction and the logic tests. A second
+clean-clone run at commit fdef09c, which changed only documents, took 44
+minutes and 310.1 CPU-minutes, and its benches summed to 299.5 (dco 98.6,
+prodtest 72.7, wake 62.4, null 38.9), so one run's CPU time moves by about
+7% with the machine's load. The aim of 200 CPU-minutes and 30 minutes is
+still missed.
 
 The whole-circuit transients set the floor. At about 0.5 CPU minutes a
 simulated microsecond under this load, the production test's two runs

@@ -65,3 +65,4 @@ Attempts
 
 Each column comes from ``signoff sim signoff/rcref.toml dco --corner CORNER``, and the last row from the dco_glitch bench in the same way. The coarse step counts 34.8 to 35.9 fine codes over every code and corner, against 28.9 to 38.8 before. The worst jump is the downward re-centre from coarse 15 at ss. The fine bank moves n1 by up to 16 units, a quarter of n1 at the top coarse code, so n1 leaves its scaled value there, the fine steps are slightly uneven and the two re-centre spans (20 to 56 and 7 to 43) differ.
 
+With the ring resistor segments later shortened from 19.5 to 17.4 um (dco-range-at-ss.rst), the clean-clone CI run at commit 9fb6908 read a largest re-centre jump of 0.0888% at tt, 0.1349% at ss and 0.0871% at ff, and the crossed corners 0.0543 to 0.1725% (crossed-corners.rst).

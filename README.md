@@ -54,11 +54,12 @@ after Accelerated Aging" (sections II.A and II.C).
 
 ## Results
 
-Figures from the clean-clone run of .ci/run on 2026-12-20 at commit
-9fb6908, whose `signoff run signoff/rcref.toml` ended SIGNOFF OPEN and
-`signoff run signoff/integrator.toml` ended SIGNOFF PASS (the runs'
-spec/table.md). The run took 47 minutes of wall time and 333.3 CPU-minutes
-on 8 cores. Every row whose bench is built is met at its corners, except
+Figures from the clean-clone runs of .ci/run on 2026-12-20 at commits
+9fb6908 and fdef09c, whose `signoff run signoff/rcref.toml` ended SIGNOFF
+OPEN and `signoff run signoff/integrator.toml` ended SIGNOFF PASS (the runs'
+spec/table.md). The second commit changed only documents and the pending
+list, and every figure came out the same. The runs took 47 and 44 minutes
+of wall time and 333.3 and 310.1 CPU-minutes on 8 cores. Every row whose bench is built is met at its corners, except
 the enabled current, whose total waits for the routed logic's power. Rows
 not met or not built yet stand in signoff/pending with their reason. The integrator core is
 drawn, and every bench that holds it simulates its extracted netlist
