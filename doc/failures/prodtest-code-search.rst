@@ -40,7 +40,9 @@ Fix
   is then above the tolerance. Four lone-DCO runs of 2.5 us at 1 ns steps
   (trapezoidal at reltol = 1e-3, trapezoidal at 2e-3 with and without
   bypass, gear at 2e-3) flipped no keeper. The ring moved by +0.004% at
-  coarse 10, fine 32.
+  coarse 10, fine 32. A lower charge tolerance alone (chgtol = 1e-17 or
+  1e-18, no hold capacitors) still flipped keepers in two of five such
+  runs, under gear and under trapezoidal integration without bypass.
 - The code search (rcref::dco_search) runs under the whole-circuit options
   with the step capped at 0.5 ns.
 - The whole-circuit runs cap the step at 1 ns instead of 10 ns.
