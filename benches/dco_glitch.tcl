@@ -15,7 +15,7 @@ set phases 12
 # first version of this bench; doc/ci-time.rst compares the two.
 set change_cycle 4
 set after_cycles 5
-set options "method=gear"
+set options "method=gear bypass=1 klu"
 
 proc clock_edges {dir file} {
     global half

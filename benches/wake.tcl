@@ -5,9 +5,9 @@
 #           midscale, the code that rcref_ctrl holds after reset and keeps
 #           while disabled (tests/ctrl_wake_tb.sv). Nothing else feeds the
 #           ring but vdda and its code pins, so this run needs no more of
-#           the circuit. It uses the dco bench's options (gear, reltol =
-#           1e-4, trtol = 1, 0.25 ns steps), because single-cycle periods
-#           scatter by a percent at the whole-circuit runs' options.
+#           the circuit. It uses the dco bench's options, because
+#           single-cycle periods scatter by a percent at the whole-circuit
+#           runs' options.
 #   decisions: the whole circuit; en rises, a code near 32 times the
 #           computed null is loaded in test mode, the loop is released and
 #           16 decisions are read. The bias current 1 us after enable comes
@@ -34,9 +34,9 @@ set t_dco_enable 0.01
 set t_period_stop [expr {$t_dco_enable + 4.0}]
 
 set control "save v(clk)\n[rcref::dco_code 8 0]"
-append control "tran 0.1n ${t_period_stop}u 0 0.25n\n"
+append control "tran 0.1n ${t_period_stop}u 0 ${rcref::dco_tmax_ns}n\n"
 append control "set wr_singlescale\nset wr_vecnames=0\nwrdata clock.txt v(clk)\n"
-set period_deck [rcref::dco_deck "wake, DCO on the kept code" "reltol=1e-4 method=gear trtol=1" $control]
+set period_deck [rcref::dco_deck "wake, DCO on the kept code" $rcref::dco_options $control]
 
 set control ".control\nsave v(clk_a) v(bit_strobe_a) v(bit_out_a) v(xanalog.xbias.nsrc)\nrun\n"
 append control "meas tran bias_early find v(xanalog.xbias.nsrc) at=${t_bias}u\n"

@@ -270,4 +270,138 @@ no run shorter than its row needs. The dco bench needs gear, reltol =
 to 8%. Running the codes of the dco bench one after another in a single
 transient, with the code changed through the timed banks, read periods
 within 0.003% of the restarted runs, and would save about a third of the
-bench. It is not built yet.
+bench. The third pass builds it.
+
+Third pass
+----------
+
+Where the whole-circuit time goes was measured on 2 us of the production
+test's high run at tt (code 731, reltol = 2e-3, bypass, KLU, 1 ns cap),
+with ngspice's own counts, in a scratch copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Equations
+     - Iterations
+     - Accepted points
+     - Rejected points
+   * - Whole circuit
+     - 4068
+     - 21371
+     - 3173
+     - 847
+   * - Whole circuit, clk from a pulse source in place of rcref_dco
+     - 2595
+     - 11280
+     - 3097
+     - 258
+   * - rcref_dco alone, the same options
+     - 1543
+     - 10633
+     - 2029
+     - 29
+
+The whole run takes about as many iterations as its two parts take on
+their own, and every one of them is paid with the whole matrix, so the
+ring's edges cost the rest of the circuit as much again as its own
+events do. Loading the matrix took two thirds of the time. None of the
+settings below cut the iterations without moving a figure:
+
+- Step caps of 2, 5 and 20 ns: 21671, 22369 and 22608 iterations, since
+  more points were rejected.
+- trtol = 14: the run did not change at all. vntol = 100 uV with
+  abstol = 100 pA: 20868 iterations.
+- reltol = 3e-3: 18076 iterations, and 5e-3: 14871. Under 5e-3 in the
+  production test and its code search, at each corner in a copy of the
+  project, the means read 0.625 and 0.25 at tt, 0.5 and 0.25 at ss, which
+  misses prodtest_high, and at ff the high code reached +13.96%, outside
+  the bench's 8 to 12%. The wake bench's decision run alone under 5e-3
+  took 30% less CPU at tt, but its count of ones moved from 9 to 7 and
+  its bias error from 0.44% to 0.90% (10 ones and 0.126% at ff, ss not
+  finished), so it kept 2e-3.
+- In the null bench, device bypass moved the null at tt from +0.156% to
+  +0.077%, and bypass with reltol = 2e-3 to +0.058%. A 60 ns step cap in
+  place of a quarter DCO cycle left the accepted points at 24119 against
+  24148, because the clock edges set the step, and moved the null to
+  +0.162%. The null bench is unchanged.
+
+The DCO benches are where the time could go:
+
+- The dco bench and the code search of the production test and wake
+  benches run their codes one after another in a single transient
+  (dco-bench.rst). A code sequencer in d_cosim moves the code on every
+  few clock cycles, and each code's period is read after a settling
+  cycle. The dco bench holds each code for three cycles and reads one,
+  the search four and eight.
+- The DCO options gained device bypass and KLU, which kept the fine
+  steps' error against a reference at reltol = 1e-5 (4.0% rms against
+  5.8%) and saved about a quarter of the CPU time. The wake bench's period
+  run and the dco_glitch bench use them too, and the options now live in
+  the bench package (rcref::dco_options, rcref::dco_tmax_ns).
+- A chained dco_glitch bench, with the change delayed inside the
+  sequencer to set its phase, stopped with "time reversal in Icarus Shim
+  VPI": when ngspice rejects a time step after Icarus has run ahead to a
+  delayed event, the co-simulation cannot go back. The bench keeps its
+  restarted runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Before (CPU min)
+     - After (CPU min)
+     - Figures before
+     - Figures after
+   * - dco, tt
+     - 33.2
+     - 15.4
+     - span 1.7802, step 0.1257%, jump 0.0888%
+     - span 1.7797, step 0.1229%, jump 0.0895%
+   * - dco, ss
+     - 34.3
+     - 17.0
+     - span 1.7609, step 0.1141%, jump 0.1349%
+     - span 1.7607, step 0.1174%, jump 0.1348%
+   * - dco, ff
+     - 31.1
+     - 14.2
+     - span 1.7953, step 0.1134%, jump 0.0871%
+     - span 1.7968, step 0.1200%, jump 0.0887%
+   * - dco_glitch, tt
+     - 5.6
+     - 3.5
+     - 0.9998
+     - 0.9995
+   * - dco_glitch, ss
+     - 6.1
+     - 4.7
+     - 0.9994
+     - 0.9997
+   * - dco_glitch, ff
+     - 3.4
+     - 3.7
+     - 0.9983
+     - 0.9980
+   * - prodtest code search, tt
+     - 2.6
+     - 1.7
+     - codes 731 and 282 (offsets +9.90% and -9.85%), means 0.875 and 0.25
+     - codes 733 and 282 (offsets +10.06% and -10.07%), means 0.75 and 0.375
+   * - wake period run and code search, tt
+     - 6.5
+     - 3.4
+     - period error 0.0011%, code 537, 10 ones, bias error 0.0098%
+     - period error 0.0012%, code 534, 9 ones, bias error 0.44%
+
+"Before" sums the NAME.cpu files of the clean-clone CI run at commit
+fdef09c, "after" those of ``signoff sim signoff/rcref.toml BENCH --corner
+CORNER`` in a copy of the project, with two to ten other ngspice runs on
+the machine. The production test's whole-circuit runs, which did not
+change, took 12% less there (18.3 against 20.9 CPU minutes at tt), so
+part of each drop is the lighter load. ``signoff sim`` ran the
+integrator's schematic, where CI runs the extracted core, so the
+production test's and wake bench's figures after are not comparable with
+those before: with the same low code, 282, the low mean read 0.375
+against 0.25. The CI run below gives them on the extracted core.

@@ -1,28 +1,27 @@
 DCO code sweep bench
 ====================
 
-The dco bench (benches/dco.tcl) runs rcref_dco alone as it sits on the macro: enable through a kit buffer, each code pin from a source through 1 kohm, and a kit buffer with 20 fF on clk. Every code is a transient of its own from enable, with gear integration, reltol = 1e-4, trtol = 1 and the step capped at 0.25 ns (see the failure note on DCO bench period scatter). The period is read on the rising edges of n2 from the second edge on, and the supply current is averaged over the same cycles. The decks come from the bench package (rcref::dco_deck, rcref::dco_code), and rcref::spice_runs runs each group of codes as two ngspice processes at once, alternate codes to each, so that each process steps through codes of similar period.
+The dco bench (benches/dco.tcl) runs rcref_dco alone as it sits on the macro: enable through a kit buffer, each code pin through 1 kohm, and a kit buffer with 20 fF on clk. Gear integration is used with reltol = 1e-4, trtol = 1, device bypass, KLU and the step capped at 0.25 ns (see the failure note on DCO bench period scatter). The codes of a sweep run one after another in a single transient. A code sequencer (benches/cosim/dco_sequence.sv, in d_cosim) reads a table of codes and drives the code pins through dac bridges, moving to the next code at every third rising edge of clk after a lead-in on the first code. It toggles a step output with each move and raises done after the last code, which stops the run. rcref::dco_chain splits the codes of a sweep over two such runs that go at once, alternate codes to each.
+
+The first cycle of n2 after a change blends the two codes, because each node takes the new code in its own window. Each code's period is therefore read on the cycle of n2 that starts at the second rising edge after its change, and the supply current is averaged over the same cycle. rcref::chain_windows finds the windows from the step output's edges and fails if a window runs into the next change. The table shows which codes are read.
 
 .. list-table::
    :header-rows: 1
 
    * - Group
      - Codes
-     - Cycles
    * - Ends
      - c,0 and c,63 for c = 0 to 15
-     - 1
    * - Re-centre
      - c,56 and c + 1,20 for c = 0 to 14, c,7 and c - 1,43 for c = 1 to 15
-     - 1
-   * - Mid code
-     - 8,32, with the period 1 us after enable and the disabled current
-     - 2
+   * - Midscale
+     - 8,32
    * - Fine sweep
      - every fine code at the coarse code whose mean fine step is largest
-     - 2
 
-A transient stops 0.4 periods after its last edge of n2, with 6% margin on the period of the code before it, which leaves room for clk, a sixth of a period behind n2. The stop moved there from 0.7 periods with 10% margin together with the hold capacitors on the bank gates, and the two moved the least fine span by 0.1%, the largest fine step from 0.1350% to 0.136% and the re-centre jump by 0.3% at tt (ci-time.rst). Stopping 0.7 periods after instead of 1.5 periods, with 20% margin, had left every printed figure unchanged at tt. Reading one cycle instead of two moved the least fine span by 0.13% and the re-centre jump by 0.04% at tt, but the largest fine step by 2.5%, so the fine sweep keeps two cycles.
+The period 1 us after enable and the disabled current are no longer read here, because the wake and disabled_current benches give both.
+
+Chaining was checked on 17 neighbouring fine codes at coarse code 15 at tt against restarted runs of the same codes at reltol = 1e-5 with a 0.05 ns step cap. Reading the cycle that starts at the first rising edge of n2 after a change put single fine steps off by up to 200%, which is how the blend was found. Reading from the second edge, the fine steps differed from the reference by 2.8% rms and 6.0% at most over one cycle, and by 4.1% rms over two. Restarted runs under the bench's options differed by 4.0% rms and 6.1% at most, and without bypass and KLU by 5.8% rms and 13% at most. The chained periods run 0.04 to 0.07% longer than the restarted ones for every code alike, which the ratios that the rows use do not see. Loosening reltol to 2e-4 saved 18% of the iterations and doubled the step error (8.7% rms), so it was left at 1e-4.
 
 CPU
 ---
@@ -97,8 +96,23 @@ The figures below come from ``signoff sim signoff/rcref.toml dco`` at the corner
      - 34.2
      - not timed
      - ff
+   * - Codes chained in two runs, one cycle after a settling cycle, bypass and KLU
+     - 157
+     - 15.7
+     - 9.0
+     - tt
+   * - The same
+     - 157
+     - 17.4
+     - 9.5
+     - ss
+   * - The same
+     - 157
+     - 14.3
+     - 7.7
+     - ff
 
-The sweep got dearer for two reasons. The re-centre codes add 60 transients, and the DCO with bank retiming costs 2.2 times the CPU of the old one for each code (four codes of the fine sweep at tt: 31 s against 14 s). Most of that is the window gates, whose edges cut the time step twice a cycle each, and the keepers on the bank gates added half as much again at ff.
+The chained bench's run at tt shared the machine with two other benches. The sweep had got dearer for two reasons. The re-centre codes add 60 transients, and the DCO with bank retiming costs 2.2 times the CPU of the old one for each code (four codes of the fine sweep at tt: 31 s against 14 s). Most of that is the window gates, whose edges cut the time step twice a cycle each, and the keepers on the bank gates added half as much again at ff.
 
 Figures
 -------
@@ -143,3 +157,25 @@ Figures
      - 115.3
 
 At tt the pass-gate DCO without keepers gave a least fine span of 1.8507, a largest fine step of 0.1338%, a re-centre jump of 0.549% and a settled period 0.5% longer than the old DCO at codes 7,63 and 8,0 (dco_glitch bench, tt). The old DCO's largest fine step at ff was 0.1448% (clean-clone sign-off run). The present DCO's column comes from the clean-clone CI run at commit 9fb6908, and the resistor change behind it is in failures/dco-range-at-ss.rst.
+
+The chained bench (``signoff sim signoff/rcref.toml dco --corner CORNER``) read the figures below, against the restarted bench in the clean-clone CI run at commit fdef09c. It no longer prints the disabled current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least fine span, restarted and chained
+     - Largest fine step (%), restarted and chained
+     - Re-centre jump (%), restarted and chained
+   * - tt
+     - 1.7802, 1.7797
+     - 0.1257, 0.1229
+     - 0.0888, 0.0895
+   * - ss
+     - 1.7609, 1.7607
+     - 0.1141, 0.1174
+     - 0.1349, 0.1348
+   * - ff
+     - 1.7953, 1.7968
+     - 0.1134, 0.1200
+     - 0.0871, 0.0887

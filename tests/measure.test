@@ -321,4 +321,63 @@ test recentre-garbled {a frequency that is not a number fails} -body {
         [catch {rcref::recentre_jump_pct [dict replace [code_table 0.036 0.001] 3,56 x] 38 56 7}]
 } -result {1 1 1}
 
+# ring edges every 10 ns, then every 12 ns from 100 ns
+proc chain_edges {} {
+    set edges {}
+    for {set t 5.0} {$t < 100} {set t [expr {$t + 10}]} {
+        lappend edges $t
+    }
+    for {set t 101.0} {$t < 200} {set t [expr {$t + 12}]} {
+        lappend edges $t
+    }
+    return $edges
+}
+
+test chain-known {two codes, 10 and 12 ns, from the second edge after each change} -body {
+    lmap window [rcref::chain_windows {32 98 200} [chain_edges] 2] {
+        lassign $window start end
+        format "%.0f %.0f %.1f" $start $end [expr {($end - $start) / 2}]
+    }
+} -result {{45 65 10.0} {113 137 12.0}}
+
+test chain-order {the codes' periods come back in the order of their changes} -body {
+    set edges {}
+    foreach t [chain_edges] {
+        lappend edges [expr {200 - $t}]
+    }
+    set edges [lsort -real $edges]
+    lmap window [rcref::chain_windows {0 100 200} $edges 1] {
+        lassign $window start end
+        format %.0f [expr {$end - $start}]
+    }
+} -result {12 10}
+
+test chain-overrun {measured cycles running past the next change fail} -body {
+    rcref::chain_windows {32 60 200} [chain_edges] 2
+} -returnCodes error -match glob -result {code 1: 2 cycles*}
+
+test chain-garbled {missing, garbled or unordered input fails} -body {
+    list [catch {rcref::chain_windows {32} [chain_edges] 1}] \
+        [catch {rcref::chain_windows {32 98 200} {} 1}] \
+        [catch {rcref::chain_windows {32 x 200} [chain_edges] 1}] \
+        [catch {rcref::chain_windows {98 32 200} [chain_edges] 1}] \
+        [catch {rcref::chain_windows {32 98 200} {5 15 10 25} 1}] \
+        [catch {rcref::chain_windows {32 98 200} [chain_edges] 0}]
+} -result {1 1 1 1 1 1}
+
+test window-mean-known {a ramp from 0 to 10 over 10 s, and a step} -body {
+    list [format %.4f [rcref::window_mean {{0 0} {10 10}} 2 6]] \
+        [format %.4f [rcref::window_mean {{0 1} {4 1} {4.001 3} {8 3}} 2 8]]
+} -result {4.0000 2.3332}
+
+test window-mean-span {a window outside the table fails} -body {
+    list [catch {rcref::window_mean {{0 0} {10 10}} 5 11}] \
+        [catch {rcref::window_mean {{0 0} {10 10}} 6 6}]
+} -result {1 1}
+
+test window-mean-garbled {a row without two fields or time running back fails} -body {
+    list [catch {rcref::window_mean {{0 0} {5} {10 10}} 1 9}] \
+        [catch {rcref::window_mean {{0 0} {5 5} {4 4} {10 10}} 1 9}]
+} -result {1 1}
+
 cleanupTests

@@ -14,6 +14,9 @@ namespace eval rcref {
     variable whole_options "reltol=2e-3 bypass=1 klu"
     variable whole_tmax_ns 1
     variable search_tmax_ns 0.5
+    # DCO benches that resolve a fine step (doc/ci-time.rst)
+    variable dco_options "reltol=1e-4 method=gear trtol=1 bypass=1 klu"
+    variable dco_tmax_ns 0.25
 }
 
 proc rcref::corner_value {name} {
@@ -211,68 +214,16 @@ proc rcref::computed_null {dir} {
 }
 
 # DCO alone at a list of codes {coarse fine}; frequencies in Hz, each the
-# mean of cycles clock cycles from the third rising edge. The codes are
-# split over two runs that go at once.
-proc rcref::dco_frequencies {dir name codes cycles} {
-    set half [expr {([llength $codes] + 1) / 2}]
-    set parts [list [lrange $codes 0 $half-1] [lrange $codes $half end]]
-    set jobs {}
-    set part_names {}
-    foreach part $parts suffix {a b} {
-        if {[llength $part] > 0} {
-            lappend jobs ${name}_$suffix [dco_search_deck $part $cycles]
-            lappend part_names $part
-        }
-    }
-    set frequencies {}
-    foreach log [spice_runs $dir $jobs] part $part_names {
-        for {set i 0} {$i < [llength $part]} {incr i} {
-            lappend frequencies [figure $log frequency$i]
-        }
-    }
-    return $frequencies
-}
-
-# The search reads the DCO under the whole-circuit runs' options, with the
-# step capped at 0.5 ns. A longer step moves the ring's frequency by one to
+# mean of measured cycles. The codes alternate between two chained runs
+# that go at once, under the whole-circuit runs' options with the step
+# capped at 0.5 ns: a longer step moves the ring's frequency by one to
 # several percent and scatters it from cycle to cycle.
-proc rcref::dco_search_deck {codes cycles} {
+proc rcref::dco_frequencies {dir name codes measured} {
     variable whole_options
     variable search_tmax_ns
-    set vdd [corner_value vdd]
-    set deck "* dco at [llength $codes] codes\n[spice_header]"
-    append deck ".options $whole_options\n"
-    append deck "vsupply vdda 0 $vdd\n"
-    append deck "ven en_s 0 pwl(0 0 20n 0 21n $vdd)\nren en_s en 1k\n"
-    set pins {c3 c2 c1 c0 f5 f4 f3 f2 f1 f0}
-    foreach pin $pins {
-        append deck "v$pin ${pin}_s 0 0\nr$pin ${pin}_s $pin 1k\n"
-    }
-    append deck "xdco vdda 0 en $pins clk rcref_dco\n"
-    append deck "xload clk 0 0 vdda vdda clk_l sky130_fd_sc_hd__buf_2\n"
-    append deck "cload clk 0 20f\n"
-    append deck ".control\nsave v(clk)\n"
-    set index 0
-    foreach code $codes {
-        lassign $code coarse fine
-        set word [expr {($coarse << 6) | $fine}]
-        set bit 9
-        foreach pin $pins {
-            append deck "alter v$pin dc = [expr {($word >> $bit) & 1 ? $vdd : 0}]\n"
-            incr bit -1
-        }
-        # the last edge comes in time down to 7 MHz, below the slowest code at ss
-        set last [expr {3 + $cycles}]
-        set stop [expr {0.03 + $last / 7.0}]
-        append deck "tran 1n ${stop}u 0 ${search_tmax_ns}n\n"
-        append deck "meas tran t_first when v(clk)=[expr {$vdd / 2}] rise=3\n"
-        append deck "meas tran t_last when v(clk)=[expr {$vdd / 2}] rise=$last\n"
-        append deck "let frequency$index = $cycles / (t_last - t_first)\n"
-        append deck "print frequency$index\ndestroy all\n"
-        incr index
-    }
-    append deck ".endc\n.end\n"
-    return $deck
+    return [lmap entry [dco_chain $dir $name $codes $measured $whole_options $search_tmax_ns] {
+        expr {1.0 / [lindex $entry 0]}
+    }]
 }
 
 # Code nearest a target frequency: coarse from a sweep at fine 32 over four
@@ -307,11 +258,13 @@ proc rcref::dco_search {dir targets} {
 }
 
 # DCO alone as the dco benches drive it: enable at 10 ns through a kit
-# buffer, each code pin from a source through 1 kohm, a kit buffer and
-# 20 fF on clk. control holds the .control lines.
-proc rcref::dco_deck {title options control} {
+# buffer, each code pin through 1 kohm, a kit buffer and 20 fF on clk.
+# control holds the .control lines. The code pins come from sources that
+# rcref::dco_code sets, or from the code sequencer compiled as sequence.
+proc rcref::dco_deck {title options control {sequence ""}} {
     set vdd [corner_value vdd]
     set vddd [corner_value vddd]
+    set pins {c3 c2 c1 c0 f5 f4 f3 f2 f1 f0}
     set deck "* $title\n[spice_header]"
     if {$options ne ""} {
         append deck ".options $options\n"
@@ -319,13 +272,146 @@ proc rcref::dco_deck {title options control} {
     append deck "\nvsupply vdda 0 $vdd\nvlogic vddd 0 $vddd\n\n"
     append deck "ven en_s 0 pwl(0 0 10n 0 10.2n $vddd)\n"
     append deck "ren en_s en_r 1k\nxben en_r 0 0 vddd vddd en sky130_fd_sc_hd__buf_2\n"
-    foreach pin {c3 c2 c1 c0 f5 f4 f3 f2 f1 f0} {
-        append deck "v$pin ${pin}_s 0 pwl(0 0 1 0)\nr$pin ${pin}_s $pin 1k\n"
+    foreach pin $pins {
+        if {$sequence eq ""} {
+            append deck "v$pin ${pin}_s 0 pwl(0 0 1 0)\n"
+        }
+        append deck "r$pin ${pin}_s $pin 1k\n"
     }
-    append deck "\nxdut vdda 0 en c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 clk rcref_dco\n"
+    if {$sequence ne ""} {
+        set digital [lmap pin [concat done step $pins] {string cat $pin _d}]
+        set driven [concat done step [lmap pin $pins {string cat $pin _s}]]
+        append deck "aclk \[clk\] \[clk_d\] clock_adc\n"
+        append deck ".model clock_adc adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p)\n"
+        append deck "asequence \[clk_d\] \[$digital\] null sequence\n"
+        append deck ".model sequence d_cosim(simulation=\"ivlng\" sim_args=\[\"$sequence\"\] delay=10p)\n"
+        append deck "acode \[$digital\] \[$driven\] code_dac\n"
+        append deck ".model code_dac dac_bridge(out_low=0 out_high=$vddd out_undef=0 input_load=1e-15 t_rise=100p t_fall=100p)\n"
+    }
+    append deck "\nxdut vdda 0 en $pins clk rcref_dco\n"
     append deck "xload clk 0 0 vddd vddd clk_l sky130_fd_sc_hd__buf_2\ncload clk 0 20f\n\n"
     append deck ".control\n$control.endc\n.end\n"
     return $deck
+}
+
+# Code sweep in one transient: benches/cosim/dco_sequence.sv holds the
+# first code for a lead-in, then moves the code on at every cycles-th
+# rising edge of clk, and the run stops once the last code has had its
+# cycles. Each ngspice run gets its own table and image in dir, named after
+# it. Returns the deck, which leaves name.txt {t clk n2 supply_current step
+# done}.
+proc rcref::dco_chain_deck {dir name codes cycles options tmax_ns} {
+    variable root
+    if {![regexp {^[a-z0-9_]+$} $name]} {
+        error "run name $name: lower case only, because ngspice lowers the image path"
+    }
+    set words {}
+    foreach code $codes {
+        lassign $code coarse fine
+        if {![string is integer -strict $coarse] || ![string is integer -strict $fine]
+                || $coarse < 0 || $coarse > 15 || $fine < 0 || $fine > 63} {
+            error "no code [join $code ,]"
+        }
+        lappend words [format %03x [expr {($coarse << 6) | $fine}]]
+    }
+    set words [linsert $words 0 [lindex $words 0]]
+    set channel [open [file join $dir $name.hex] w]
+    puts $channel [join $words \n]
+    close $channel
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec iverilog -g2012 "-DCODE_TABLE=\"$name.hex\"" \
+        -Pdco_sequence.CYCLES=$cycles -Pdco_sequence.LENGTH=[llength $words] \
+        -o $name.vvp [file join $root benches cosim dco_sequence.sv]} message]
+    cd $here
+    if {$failed} {
+        error "the code sequencer did not compile: $message"
+    }
+
+    # the run's longest length allows 7 MHz, below the slowest code at ss
+    set half [expr {[corner_value vdd] / 2.0}]
+    set tstop [expr {10e-9 + ([llength $words] * $cycles + 2) / 7e6}]
+    set control "save v(clk) v(xdut.n2) v(step) v(done) i(vsupply)\n"
+    append control "stop when v(done) > $half\n"
+    append control "tran 0.1n $tstop 0 ${tmax_ns}n\n"
+    append control "set wr_singlescale\nset wr_vecnames=0\n"
+    append control "wrdata $name.txt v(clk) v(xdut.n2) i(vsupply) v(step) v(done)\n"
+    return [dco_deck "dco code sweep $name" $options $control $name.vvp]
+}
+
+# Periods and supply currents from a chained run, one {period current} for
+# each code. clk must follow n2 cycle for cycle.
+proc rcref::dco_chain_read {dir name codes measured} {
+    set half [expr {[corner_value vdd] / 2.0}]
+    # Two time points can print alike in ngspice's ten digits around an
+    # event; the later one stands.
+    set rows {}
+    foreach row [read_columns [file join $dir $name.txt] 6] {
+        if {[llength $rows] > 0 && [lindex $row 0] == [lindex $rows end 0]} {
+            lset rows end $row
+        } else {
+            lappend rows $row
+        }
+    }
+    lassign [crossings [lmap row $rows {list [lindex $row 0] [lindex $row 1]}] $half] clock
+    lassign [crossings [lmap row $rows {list [lindex $row 0] [lindex $row 2]}] $half] node
+    lassign [crossings [lmap row $rows {list [lindex $row 0] [lindex $row 4]}] $half] step_up step_down
+    lassign [crossings [lmap row $rows {list [lindex $row 0] [lindex $row 5]}] $half] done
+    if {[llength $done] != 1} {
+        error "$name: the code sweep did not finish"
+    }
+    set changes [lsort -real [concat $step_up $step_down]]
+    if {[llength $changes] != [llength $codes]} {
+        error "$name: [llength $changes] code changes for [llength $codes] codes"
+    }
+    lappend changes [lindex $done 0]
+    set supply [lmap row $rows {list [lindex $row 0] [expr {-[lindex $row 3]}]}]
+    set results {}
+    foreach window [chain_windows $changes $node $measured] code $codes {
+        lassign $window start end
+        set inside 0
+        foreach t $clock {
+            if {$t > $start && $t <= $end} {
+                incr inside
+            }
+        }
+        if {$inside != $measured} {
+            error "$name: clk does not follow the ring at code [join $code ,]"
+        }
+        lappend results [list [expr {($end - $start) / $measured}] [window_mean $supply $start $end]]
+    }
+    return $results
+}
+
+# Codes alternate between two chained runs that go at once, each code
+# held for a settling cycle and measured cycles after the cycle of its
+# change. Returns one {period current} for each code, in order.
+proc rcref::dco_chain {dir label codes measured options tmax_ns} {
+    set parts {{} {}}
+    set index 0
+    foreach code $codes {
+        lset parts [expr {$index % 2}] end+1 $code
+        incr index
+    }
+    file mkdir $dir
+    set jobs {}
+    set names {}
+    foreach part {0 1} {
+        if {[llength [lindex $parts $part]] > 0} {
+            lappend jobs $label$part [dco_chain_deck $dir $label$part [lindex $parts $part] [expr {$measured + 2}] $options $tmax_ns]
+            lappend names $label$part
+        }
+    }
+    spice_runs $dir $jobs
+    set read {}
+    foreach name $names part {0 1} {
+        lappend read [dco_chain_read $dir $name [lindex $parts $part] $measured]
+    }
+    set results {}
+    for {set index 0} {$index < [llength $codes]} {incr index} {
+        lappend results [lindex $read [expr {$index % 2}] [expr {$index / 2}]]
+    }
+    return $results
 }
 
 # alter lines that set the code pins to {coarse fine}, or move them from

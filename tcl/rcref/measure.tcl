@@ -4,7 +4,7 @@ namespace eval rcref {
     namespace export read_columns harmonic_sum square_null zero_crossing \
         bit_mean period_error_pct worst_abs figure test_offset_pct \
         bank_code wake_code_shift crossings shortest_cycle \
-        mean_period recentre_jump_pct
+        mean_period recentre_jump_pct chain_windows window_mean
 }
 
 # numeric table from ngspice wrdata or a hand-written case
@@ -366,4 +366,85 @@ proc rcref::recentre_jump_pct {frequency shift high low {top 15}} {
         }
     }
     return $worst
+}
+
+# Measuring windows of a code sweep run in one transient. changes holds the
+# time at which each code was applied and, last, the time the sweep ended;
+# edges are the ring node's rising edges. The first cycle after a change
+# blends two codes, so each window starts at the second edge after its
+# change and spans measured cycles, which must end before the next change.
+proc rcref::chain_windows {changes edges measured} {
+    if {![string is integer -strict $measured] || $measured < 1} {
+        error "not a cycle count: $measured"
+    }
+    if {[llength $changes] < 2} {
+        error "fewer than two change times"
+    }
+    foreach list [list $changes $edges] {
+        set previous ""
+        foreach t $list {
+            if {![string is double -strict $t]} {
+                error "not a time: $t"
+            }
+            if {$previous ne "" && $t <= $previous} {
+                error "times out of order at $t"
+            }
+            set previous $t
+        }
+    }
+    set windows {}
+    set index 0
+    set count [llength $edges]
+    for {set code 0} {$code < [llength $changes] - 1} {incr code} {
+        set change [lindex $changes $code]
+        set next [lindex $changes $code+1]
+        while {$index < $count && [lindex $edges $index] <= $change} {
+            incr index
+        }
+        set first [expr {$index + 1}]
+        set last [expr {$first + $measured}]
+        if {$last >= $count || [lindex $edges $last] >= $next} {
+            error "code [expr {$code + 1}]: $measured cycles after the settling cycle do not end before the next change"
+        }
+        lappend windows [list [lindex $edges $first] [lindex $edges $last]]
+    }
+    return $windows
+}
+
+# mean of a table {t v} from t_start to t_end, trapezoidal, with the ends
+# interpolated
+proc rcref::window_mean {rows t_start t_end} {
+    if {!($t_end > $t_start)} {
+        error "empty window $t_start to $t_end"
+    }
+    if {[llength $rows] < 2 || [lindex $rows 0 0] > $t_start || [lindex $rows end 0] < $t_end} {
+        error "the table does not span $t_start to $t_end"
+    }
+    set area 0.0
+    set previous ""
+    foreach row $rows {
+        if {[llength $row] != 2} {
+            error "not a time and a value: $row"
+        }
+        lassign $row t v
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            if {$t <= $t0} {
+                error "time out of order at $t"
+            }
+            set a [expr {max($t0, $t_start)}]
+            set b [expr {min($t, $t_end)}]
+            if {$b > $a} {
+                set slope [expr {($v - $v0) / ($t - $t0)}]
+                set va [expr {$v0 + $slope * ($a - $t0)}]
+                set vb [expr {$v0 + $slope * ($b - $t0)}]
+                set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+            }
+            if {$t >= $t_end} {
+                break
+            }
+        }
+        set previous $row
+    }
+    return [expr {$area / ($t_end - $t_start)}]
 }
