@@ -400,8 +400,84 @@ fdef09c, "after" those of ``signoff sim signoff/rcref.toml BENCH --corner
 CORNER`` in a copy of the project, with two to ten other ngspice runs on
 the machine. The production test's whole-circuit runs, which did not
 change, took 12% less there (18.3 against 20.9 CPU minutes at tt), so
-part of each drop is the lighter load. ``signoff sim`` ran the
-integrator's schematic, where CI runs the extracted core, so the
-production test's and wake bench's figures after are not comparable with
-those before: with the same low code, 282, the low mean read 0.375
-against 0.25. The CI run below gives them on the extracted core.
+part of each drop is the lighter load. The chained search moved the
+codes by a step or two (731 to 733 for the production test's high code at
+tt, 537 to 534 for the wake bench's), and the production test's means
+moved with them by one decision in eight. The wake bench's bias error is
+the beta multiplier's resistor voltage read at one instant, on which the
+ring's and the driver's edges ride, so it moves with the code as well.
+
+The clean-clone run of .ci/run at commit 5028ef8, with every corner at
+once, took 40 minutes of wall time and 261.6 CPU-minutes, against 44 and
+310.1 at fdef09c. Its ngspice runs summed as below (CPU minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Total
+     - At fdef09c
+   * - prodtest
+     - 24.5
+     - 25.6
+     - 24.6
+     - 74.7
+     - 72.7
+   * - dco
+     - 19.1
+     - 20.4
+     - 18.5
+     - 58.0
+     - 98.6
+   * - wake
+     - 19.5
+     - 20.2
+     - 15.6
+     - 55.3
+     - 62.4
+   * - null (tt with five samples)
+     - 30.8
+     - 5.8
+     - 4.9
+     - 41.5
+     - 38.9
+   * - dco_glitch
+     - 3.1
+     - 3.7
+     - 2.6
+     - 9.4
+     - 15.0
+   * - enabled_current
+     - 9.0
+     -
+     -
+     - 9.0
+     - 9.7
+   * - disabled_current
+     -
+     -
+     - 2.2
+     - 2.2
+     - 2.2
+
+The benches summed to 249.9 against 299.5. The code searches fell from
+about 3 to 2 CPU minutes a bench and corner, and the wake period run from
+2.8 to 3.7 CPU minutes a corner to 2.2 to 2.8. The whole-circuit runs took about 20% more CPU
+than in the lighter runs above (the production test's high run at tt:
+659.9 s against 547.5 s), and with the null they are now 163 of the 250
+minutes.
+
+This is the third recorded attempt, and the aim of 30 minutes and 200
+CPU-minutes is still missed. At the lengths that their rows need, the
+whole-circuit transients (the production test's two runs of 17 to 25 us,
+the wake decisions of 24 to 37 us, the enabled and disabled currents) and
+the null's 14 transients of 35 us cost those 163 CPU-minutes under CI's
+load on their own. The DCO benches took 87 (dco 58, the code searches 12,
+dco_glitch 9 and the wake period runs 7), because a fine step of 0.1%
+must be resolved to a few percent at every code, and the plain-deck
+benches, the layout and the tests 12. Options that cut the whole-circuit
+or null runs further moved their figures (above). The aim stands in
+signoff/pending with the best figure, 261.6 CPU-minutes and 40 minutes.

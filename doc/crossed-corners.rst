@@ -247,6 +247,8 @@ production test and the loop need.
 
 Every DCO row is met at every crossing, and the range holds the needed
 codes everywhere, with the least room at the top for ss_rclow (1.3%).
+These DCO figures come from the dco bench as it was before its sweeps
+were chained into single runs (dco-bench.rst).
 
 The DCO before its banks were rebuilt (fine bank on the stage 1 tap, 19.5
 um segments, hold capacitors on the bank gates) missed two rows at the

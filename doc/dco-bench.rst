@@ -111,6 +111,21 @@ The figures below come from ``signoff sim signoff/rcref.toml dco`` at the corner
      - 14.3
      - 7.7
      - ff
+   * - The same, in the clean-clone CI run at commit 5028ef8 with every corner at once
+     - 157
+     - 19.1
+     - not timed
+     - tt
+   * - The same
+     - 157
+     - 20.4
+     - not timed
+     - ss
+   * - The same
+     - 157
+     - 18.5
+     - not timed
+     - ff
 
 The chained bench's run at tt shared the machine with two other benches. The sweep had got dearer for two reasons. The re-centre codes add 60 transients, and the DCO with bank retiming costs 2.2 times the CPU of the old one for each code (four codes of the fine sweep at tt: 31 s against 14 s). Most of that is the window gates, whose edges cut the time step twice a cycle each, and the keepers on the bank gates added half as much again at ff.
 

@@ -54,12 +54,12 @@ after Accelerated Aging" (sections II.A and II.C).
 
 ## Results
 
-Figures from the clean-clone runs of .ci/run on 2026-12-20 at commits
-9fb6908 and fdef09c, whose `signoff run signoff/rcref.toml` ended SIGNOFF
-OPEN and `signoff run signoff/integrator.toml` ended SIGNOFF PASS (the runs'
-spec/table.md). The second commit changed only documents and the pending
-list, and every figure came out the same. The runs took 47 and 44 minutes
-of wall time and 333.3 and 310.1 CPU-minutes on 8 cores. Every row whose bench is built is met at its corners, except
+Figures from the clean-clone run of .ci/run on 2026-12-20 at commit
+5028ef8, whose `signoff run signoff/rcref.toml` ended SIGNOFF OPEN and
+`signoff run signoff/integrator.toml` ended SIGNOFF PASS (the run's
+spec/table.md). The run took 40 minutes of wall time and 261.6
+CPU-minutes on 8 cores, over the 30 minutes and 200 CPU-minutes that CI
+aims at (signoff/pending, doc/ci-time.rst). Every row whose bench is built is met at its corners, except
 the enabled current, whose total waits for the routed logic's power. Rows
 not met or not built yet stand in signoff/pending with their reason. The integrator core is
 drawn, and every bench that holds it simulates its extracted netlist
@@ -69,27 +69,27 @@ because the extracted core is flat, and the wake period is read on the DCO
 alone (benches/wake.tcl). Margin is the distance from the worst figure to
 the nearer limit.
 
-The production test's codes reached +9.90% and -9.85% from 32 times the
-computed null at tt, +10.01% and -9.63% at ss, and +11.48% and -9.28% at
+The production test's codes reached +10.06% and -10.07% from 32 times the
+computed null at tt, +10.15% and -9.63% at ss, and +10.81% and -9.65% at
 ff, inside the bench's 8 to 12%.
 
 | Row | Limit | Worst | Unit | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Bitstream mean, code about 10% above the null, at typical | at least 0.51 | 0.875 |  | tt | 0.365 | extracted core, other blocks schematic | met |
-| Bitstream mean, code about 10% below the null, at typical | at most 0.49 | 0.25 |  | tt | 0.24 | extracted core, other blocks schematic | met |
+| Bitstream mean, code about 10% above the null, at typical | at least 0.51 | 0.75 |  | tt | 0.24 | extracted core, other blocks schematic | met |
+| Bitstream mean, code about 10% below the null, at typical | at most 0.49 | 0.375 |  | tt | 0.115 | extracted core, other blocks schematic | met |
 | Bitstream mean, code about 10% above the null | at least 0.51 | 0.625 |  | ss | 0.115 | extracted core, other blocks schematic | met |
-| Bitstream mean, code about 10% below the null | at most 0.49 | 0.375 |  | ff | 0.115 | extracted core, other blocks schematic | met |
+| Bitstream mean, code about 10% below the null | at most 0.49 | 0.375 |  | tt | 0.115 | extracted core, other blocks schematic | met |
 | Null against the computed square-wave null, before trim | at least -1, at most 1 | 0.22381 | % | ss | 0.7762 | extracted core, other blocks schematic | met |
 | Null against the computed square-wave null, mismatch at typical | at least -1, at most 1 | 0.25268 | % | tt sample 2 | 0.7473 | extracted core, other blocks schematic | met |
 | OTA DC gain, least over a ±0.3 V differential output swing | at least 80 | 103.12 | dB | ff | 23.12 | extracted core | met |
 | Phase margin of the NMOS-cascode gain booster loop | at least 55 | 83.281 | deg | ff | 28.28 | schematic (loops opened in the core's parts) | met |
 | Phase margin of the PMOS-cascode gain booster loop | at least 55 | 77.817 | deg | ff | 22.82 | schematic (loops opened in the core's parts) | met |
 | Phase margin of the integrator's common-mode loop | at least 45 | 85.614 | deg | ff | 40.61 | schematic (loops opened in the core's parts) | met |
-| Fine bank span in coarse steps, least over the coarse codes | at least 1.5 | 1.7609 | steps | ss | 0.2609 | schematic | met |
-| Largest fine step | at most 0.15 | 0.1257 | % | tt | 0.0243 | schematic | met |
-| DCO period error from 1 us after enable, retained code | at most 0.5 | 0.039146 | % | ff | 0.4609 | schematic (DCO alone) | met |
-| Bias current error 1 us after enable from a zero state | at most 5 | 0.11631 | % | ff | 4.884 | extracted core, other blocks schematic | met |
-| Ones among the first 16 decisions after enable | at least 1, at most 15 | 10 |  | tt | 5 | extracted core, other blocks schematic | met |
+| Fine bank span in coarse steps, least over the coarse codes | at least 1.5 | 1.7607 | steps | ss | 0.2607 | schematic | met |
+| Largest fine step | at most 0.15 | 0.1229 | % | tt | 0.0271 | schematic | met |
+| DCO period error from 1 us after enable, retained code | at most 0.5 | 0.042446 | % | ff | 0.4576 | schematic (DCO alone) | met |
+| Bias current error 1 us after enable from a zero state | at most 5 | 0.44195 | % | tt | 4.558 | extracted core, other blocks schematic | met |
+| Ones among the first 16 decisions after enable | at least 1, at most 15 | 9 |  | tt | 6 | extracted core, other blocks schematic | met |
 | Enabled current, analog on transistors plus routed logic | at most 180 |  | uA |  |  |  | not measured |
 | Disabled analog current | at most 1 | 0.56218 | uA | ff | 0.4378 | extracted core, other blocks schematic | met |
 | The loop locks on the model | at least 1 |  |  |  |  |  | not measured |
@@ -104,8 +104,8 @@ ff, inside the bench's 8 to 12%.
 | Bias current error 5 us after a supply dip to 1.0 V with en high | at most 5 | 0.01079 | % | ss | 4.989 | schematic | met |
 | Bias current error 5 us after a supply dip to 0.4 V with en high | at most 5 | 0.062359 | % | ss | 4.938 | schematic | met |
 | Start-up branch current once the bias runs | at most 100 | 59.201 | nA | ff | 40.8 | schematic | met |
-| Shortest clock cycle over a code change against the settled period | at least 0.9 | 0.9983 |  | ff | 0.0983 | schematic | met |
-| Largest frequency jump of a coarse re-centre | at most 0.2 | 0.1349 | % | ss | 0.0651 | schematic | met |
+| Shortest clock cycle over a code change against the settled period | at least 0.9 | 0.998 |  | ff | 0.098 | schematic | met |
+| Largest frequency jump of a coarse re-centre | at most 0.2 | 0.1348 | % | ss | 0.0652 | schematic | met |
 
 
 The drawn core on its own (signoff/integrator.toml): zero DRC errors, an
