@@ -470,14 +470,25 @@ than in the lighter runs above (the production test's high run at tt:
 659.9 s against 547.5 s), and with the null they are now 163 of the 250
 minutes.
 
+A second clean-clone run, at commit d6ba648, which added only the
+chained-run reader's tests and documents, took 34 minutes and 218.4
+CPU-minutes, with every figure the same. Its benches summed to 206.4
+(prodtest 62.7, wake 43.8, dco 44.1, null 39.6, dco_glitch 7.8, enabled
+current 6.9, disabled current 1.6), and the production test's high run at
+tt took 548.0 CPU seconds, as in the lighter runs above. The same work
+thus cost 17% less CPU than at 5028ef8: the machine's speed under a full
+load varies from run to run by about that much, which is why the
+comparisons above are made within one run where they can be.
+
 This is the third recorded attempt, and the aim of 30 minutes and 200
 CPU-minutes is still missed. At the lengths that their rows need, the
 whole-circuit transients (the production test's two runs of 17 to 25 us,
 the wake decisions of 24 to 37 us, the enabled and disabled currents) and
-the null's 14 transients of 35 us cost those 163 CPU-minutes under CI's
-load on their own. The DCO benches took 87 (dco 58, the code searches 12,
-dco_glitch 9 and the wake period runs 7), because a fine step of 0.1%
-must be resolved to a few percent at every code, and the plain-deck
-benches, the layout and the tests 12. Options that cut the whole-circuit
+the null's 14 transients of 35 us cost 163 CPU-minutes at 5028ef8 and
+140 at d6ba648 on their own. The DCO benches took 87 and 66 (at 5028ef8:
+dco 58, the code searches 12, dco_glitch 9 and the wake period runs 7),
+because a fine step of 0.1% must be resolved to a few percent at every
+code, and the plain-deck benches, the layout and the tests 12. Options that cut the whole-circuit
 or null runs further moved their figures (above). The aim stands in
-signoff/pending with the best figure, 261.6 CPU-minutes and 40 minutes.
+signoff/pending with the best figure, 218.4 CPU-minutes and 34 minutes
+at d6ba648.

@@ -88,8 +88,9 @@ signoff/pending.
      - Faults aim at short benches, the DCO table comes from bank weights,
        CI is held to 140 CPU-minutes.
      - make signoff prints the wall time of each configuration. The clean-clone
-       CI run took 62 minutes on 8 cores, and after three passes 40 minutes
-       and 261.6 CPU-minutes, over the budget (pending ``ci_time``).
+       CI run took 62 minutes on 8 cores, and after three passes 34 to 40
+       minutes and 218.4 to 261.6 CPU-minutes, over the budget (pending
+       ``ci_time``).
    * - DR-8
      - At 27 C with res and cap low, 16 MHz needs 0.72 times the null and
        the density reaches 0 at 0.78.
@@ -191,8 +192,10 @@ signoff/pending.
        51 minutes and 363.4 CPU-minutes, after a second pass (the wake
        period on the DCO alone, shorter searches and stops) 47 minutes and
        333.3 CPU-minutes, and after a third (the DCO code sweeps chained in
-       single runs) 40 minutes and 261.6 CPU-minutes, so the aim is not met
-       (pending ``ci_time``). The per-bench figures are in ci-time.rst.
+       single runs) 40 minutes and 261.6 CPU-minutes, and 34 minutes and
+       218.4 CPU-minutes in a second run of the same benches, so the aim is
+       not met (pending ``ci_time``). The per-bench figures are in
+       ci-time.rst.
    * - R3-5
      - A load or test request at n = 31 set reset_next on the edge that
        cleared it, so rst_int never followed.
