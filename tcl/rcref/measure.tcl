@@ -268,21 +268,26 @@ proc rcref::wake_code_shift {rows threshold t_sleep t_wake count} {
     return [worst_abs $shifts]
 }
 
+# a row {t v} of a table, later in time than the row before it
+proc rcref::table_point {row previous} {
+    if {[llength $row] != 2} {
+        error "not a time and a value: $row"
+    }
+    if {$previous ne "" && [lindex $row 0] <= [lindex $previous 0]} {
+        error "time out of order at [lindex $row 0]"
+    }
+}
+
 # rising and falling crossings of level in a table {t v}
 proc rcref::crossings {rows level} {
     set rising {}
     set falling {}
     set previous ""
     foreach row $rows {
-        if {[llength $row] != 2} {
-            error "not a time and a value: $row"
-        }
+        table_point $row $previous
         lassign $row t v
         if {$previous ne ""} {
             lassign $previous t0 v0
-            if {$t <= $t0} {
-                error "time out of order at $t"
-            }
             if {$v0 < $level && $v >= $level} {
                 lappend rising [expr {$t0 + ($level - $v0) * ($t - $t0) / ($v - $v0)}]
             } elseif {$v0 >= $level && $v < $level} {
@@ -423,15 +428,10 @@ proc rcref::window_mean {rows t_start t_end} {
     set area 0.0
     set previous ""
     foreach row $rows {
-        if {[llength $row] != 2} {
-            error "not a time and a value: $row"
-        }
+        table_point $row $previous
         lassign $row t v
         if {$previous ne ""} {
             lassign $previous t0 v0
-            if {$t <= $t0} {
-                error "time out of order at $t"
-            }
             set a [expr {max($t0, $t_start)}]
             set b [expr {min($t, $t_end)}]
             if {$b > $a} {
