@@ -478,7 +478,11 @@ current 6.9, disabled current 1.6), and the production test's high run at
 tt took 548.0 CPU seconds, as in the lighter runs above. The same work
 thus cost 17% less CPU than at 5028ef8: the machine's speed under a full
 load varies from run to run by about that much, which is why the
-comparisons above are made within one run where they can be.
+comparisons above are made within one run where they can be. A third
+run, at commit 806ca8f, which shared a check of table rows between two
+measurement procedures, took 36 minutes and 246.1 CPU-minutes with every
+figure the same (benches 234.9, the production test's high run at tt
+623.2 CPU seconds).
 
 This is the third recorded attempt, and the aim of 30 minutes and 200
 CPU-minutes is still missed. At the lengths that their rows need, the

@@ -192,9 +192,8 @@ signoff/pending.
        51 minutes and 363.4 CPU-minutes, after a second pass (the wake
        period on the DCO alone, shorter searches and stops) 47 minutes and
        333.3 CPU-minutes, and after a third (the DCO code sweeps chained in
-       single runs) 40 minutes and 261.6 CPU-minutes, and 34 minutes and
-       218.4 CPU-minutes in a second run of the same benches, so the aim is
-       not met (pending ``ci_time``). The per-bench figures are in
+       single runs) 34 to 40 minutes and 218.4 to 261.6 CPU-minutes in three
+       runs of the same benches, so the aim is not met (pending ``ci_time``). The per-bench figures are in
        ci-time.rst.
    * - R3-5
      - A load or test request at n = 31 set reset_next on the edge that

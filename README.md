@@ -55,12 +55,14 @@ after Accelerated Aging" (sections II.A and II.C).
 ## Results
 
 Figures from the clean-clone runs of .ci/run on 2026-12-20 at commits
-5028ef8 and d6ba648, whose `signoff run signoff/rcref.toml` ended SIGNOFF
-OPEN and `signoff run signoff/integrator.toml` ended SIGNOFF PASS (the
-runs' spec/table.md). The second commit added only tests and documents,
-and every figure came out the same. The runs took 40 and 34 minutes of
-wall time and 261.6 and 218.4 CPU-minutes on 8 cores, over the 30 minutes
-and 200 CPU-minutes that CI aims at (signoff/pending, doc/ci-time.rst). Every row whose bench is built is met at its corners, except
+5028ef8, d6ba648 and 806ca8f, whose `signoff run signoff/rcref.toml` ended
+SIGNOFF OPEN and `signoff run signoff/integrator.toml` ended SIGNOFF PASS
+(the runs' spec/table.md). The later commits added tests, documents and a
+shared check in the measurement code, and every figure came out the same.
+The runs took 40, 34 and 36 minutes of wall time and 261.6, 218.4 and
+246.1 CPU-minutes on 8 cores, over the 30 minutes and 200 CPU-minutes that
+CI aims at, and twice over the ceiling of 240 (signoff/pending,
+doc/ci-time.rst). Every row whose bench is built is met at its corners, except
 the enabled current, whose total waits for the routed logic's power. Rows
 not met or not built yet stand in signoff/pending with their reason. The integrator core is
 drawn, and every bench that holds it simulates its extracted netlist
