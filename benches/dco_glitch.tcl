@@ -1,14 +1,20 @@
 # cycle_ratio is the shortest clock cycle, rising to rising or falling to
 # falling, that ends after a code change, over the settled period of the
-# faster of the two codes. The change from 7,63 to 8,0 and back moves every
-# bank bit, and it lands at twelve phases of one ring period.
+# faster of 7,63 and 8,0. The change from 7,63 to 8,0 and back moves every
+# bank bit, and the change from 7,63 to 7,0 switches in every fine unit at
+# once while its plates still hold the precharge to vdda. Each lands at
+# twelve phases of one ring period. node_min_v and node_max_over_v are the
+# lowest voltage and the highest less vdda on n1, n2 and n3 over every run.
 
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require rcref::bench
 
 set dir $env(SIGNOFF_DIR)
+set vdda [rcref::corner_value vdd]
 set half [expr {[rcref::corner_value vddd] / 2.0}]
 set codes {{7 63} {8 0}}
+# settled code by index, and the code it changes to
+set changes {{0 {8 0}} {1 {7 63}} {0 {7 0}}}
 set phases 12
 # The change comes at the fourth rising edge after enable and each run
 # goes on 6.5 cycles past it, against the eighth edge and 9.5 cycles in the
@@ -17,18 +23,24 @@ set change_cycle 4
 set after_cycles 5
 set options "method=gear bypass=1 klu"
 
-proc clock_edges {dir file} {
+set nodes "v(xdut.n1) v(xdut.n2) v(xdut.n3)"
+
+# clk's rising and falling edges, and the lowest and highest ring node, of
+# a run's table {t clk n1 n2 n3}
+proc read_run {dir file} {
     global half
-    return [rcref::crossings [rcref::read_columns [file join $dir $file] 2] $half]
+    set rows [rcref::read_columns [file join $dir $file] 5]
+    set edges [rcref::crossings [lmap row $rows {lrange $row 0 1}] $half]
+    return [concat $edges [rcref::node_extremes [lmap row $rows {lreplace $row 1 1}]]]
 }
 
 # settled period of each code
 set jobs {}
 set index 0
 foreach code $codes {
-    set control "save v(clk)\n[rcref::dco_code {*}$code]"
+    set control "save v(clk) $nodes\n[rcref::dco_code {*}$code]"
     append control "tran 0.1n [expr {($change_cycle + $after_cycles + 3) * 80e-9}] 0 0.25n\n"
-    append control "set wr_singlescale\nwrdata settled$index.txt v(clk)\n"
+    append control "set wr_singlescale\nwrdata settled$index.txt v(clk) $nodes\n"
     lappend jobs settled$index [rcref::dco_deck "dco at [join $code ,]" $options $control]
     incr index
 }
@@ -36,51 +48,83 @@ rcref::spice_runs $dir $jobs
 
 set settled {}
 set references {}
+set lows {}
+set highs {}
 foreach index {0 1} {
-    lassign [clock_edges $dir settled$index.txt] rising
+    lassign [read_run $dir settled$index.txt] rising falling low high
     if {[llength $rising] < $change_cycle + 4} {
         error "settled run $index: [llength $rising] rising edges"
     }
     lappend settled [rcref::mean_period $rising [lindex $rising 3] [lindex $rising end]]
     lappend references [lindex $rising $change_cycle]
+    lappend lows $low
+    lappend highs $high
 }
 set shorter [tcl::mathfunc::min {*}$settled]
+set tstop_after [expr {(1.5 + $after_cycles) * [tcl::mathfunc::max {*}$settled]}]
 
-# code changes at each phase, one direction a process
-set jobs {}
-foreach index {0 1} {
-    lassign [lindex $codes $index] coarse fine
-    lassign [lindex $codes [expr {1 - $index}]] to_coarse to_fine
-    set period [lindex $settled $index]
-    set tstop [expr {[lindex $references $index] + (1.5 + $after_cycles) * [tcl::mathfunc::max {*}$settled]}]
-    set control "save v(clk)\nset wr_singlescale\n"
+# Code changes at each phase, dealt alternately to two processes. A run's
+# change time follows from the settled run of its first code.
+proc change_time {from phase} {
+    global references settled phases
+    return [expr {[lindex $references $from] + $phase * [lindex $settled $from] / $phases}]
+}
+
+set part_control(0) "save v(clk) $nodes\nset wr_singlescale\n"
+set part_control(1) $part_control(0)
+set count 0
+set case 0
+foreach change $changes {
+    lassign $change from to
+    set tstop [expr {[lindex $references $from] + $tstop_after}]
     for {set phase 0} {$phase < $phases} {incr phase} {
-        set t_change [expr {[lindex $references $index] + $phase * $period / $phases}]
-        append control [rcref::dco_code $coarse $fine $to_coarse $to_fine $t_change]
-        append control "tran 0.1n $tstop 0 0.25n\nwrdata change${index}_$phase.txt v(clk)\ndestroy all\n"
+        set part [expr {$count % 2}]
+        append part_control($part) [rcref::dco_code {*}[lindex $codes $from] {*}$to [change_time $from $phase]]
+        append part_control($part) "tran 0.1n $tstop 0 0.25n\nwrdata change${case}_$phase.txt v(clk) $nodes\ndestroy all\n"
+        incr count
     }
-    lappend jobs change$index [rcref::dco_deck "dco code change [join [lindex $codes $index] ,]" $options $control]
+    incr case
+}
+set jobs {}
+foreach part {0 1} {
+    lappend jobs change$part [rcref::dco_deck "dco code changes, part $part" $options $part_control($part)]
 }
 rcref::spice_runs $dir $jobs
 
 set worst ""
-foreach index {0 1} {
+set case_lows {}
+set case 0
+foreach change $changes {
+    lassign $change from to
+    set case_low ""
     for {set phase 0} {$phase < $phases} {incr phase} {
-        set t_change [expr {[lindex $references $index] + $phase * [lindex $settled $index] / $phases}]
-        lassign [clock_edges $dir change${index}_$phase.txt] rising falling
+        set t_change [change_time $from $phase]
+        lassign [read_run $dir change${case}_$phase.txt] rising falling low high
         set cycle [expr {min([rcref::shortest_cycle $rising $t_change],
                              [rcref::shortest_cycle $falling $t_change])}]
         if {$worst eq "" || $cycle < $worst} {
             set worst $cycle
-            set worst_from [lindex $codes $index 0]
+            set worst_from [lindex $codes $from 0]
+            set worst_to [lindex $to 0]
             set worst_phase $phase
         }
+        lappend lows $low
+        lappend highs $high
+        if {$case_low eq "" || $low < $case_low} {
+            set case_low $low
+        }
     }
+    lappend case_lows $case_low
+    incr case
 }
 
 puts "worst_from_coarse = $worst_from"
+puts "worst_to_coarse = $worst_to"
 puts "worst_phase_twelfths = $worst_phase"
 puts [format "settled_a_ns = %.3f" [expr {1e9 * [lindex $settled 0]}]]
 puts [format "settled_b_ns = %.3f" [expr {1e9 * [lindex $settled 1]}]]
 puts [format "shortest_cycle_ns = %.3f" [expr {1e9 * $worst}]]
 puts [format "cycle_ratio = %.4f" [expr {$worst / $shorter}]]
+puts [format "node_min_v = %.4f" [tcl::mathfunc::min {*}$lows]]
+puts [format "node_max_over_v = %.4f" [expr {[tcl::mathfunc::max {*}$highs] - $vdda}]]
+puts [format "fine_in_node_min_v = %.4f" [lindex $case_lows 2]]

@@ -62,6 +62,54 @@ test null-no-crossing {a range without a null fails} -body {
     rcref::square_null $table [expr {1.2 * $f0}] [expr {1.5 * $f0}]
 } -returnCodes error -match glob -result {no null*}
 
+# With the fundamental alone, a single reference nulls where the bridge's
+# phase is +pi/16 (PHI0) or -pi/16 (PHI1), so x - 1/x = -+3 tan(pi/16)
+# for x = f/f0.
+proc single_phase_ratio {sign} {
+    set a [expr {$sign * 3 * tan(acos(-1) / 16)}]
+    return [expr {($a + sqrt($a * $a + 4)) / 2}]
+}
+
+test phase-fundamental {single-phase nulls of the fundamental in closed form} -body {
+    set table [wien_table 32e3 10e-12 0 [expr {0.3 * $f0}] [expr {3 * $f0}] 2000]
+    set low [expr {[rcref::reference_null $table [expr {0.5 * $f0}] [expr {1.0 * $f0}] phi0 1] / $f0}]
+    set high [expr {[rcref::reference_null $table [expr {1.0 * $f0}] [expr {2.0 * $f0}] phi1 1] / $f0}]
+    list [format %.4f $low] [format %.4f $high] \
+        [expr {abs($low / [single_phase_ratio -1] - 1) < 2e-4}] \
+        [expr {abs($high / [single_phase_ratio 1] - 1) < 2e-4}]
+} -result {0.7452 1.3419 1 1}
+
+test phase-mean {the alternating sum is the mean of the two single-phase sums} -body {
+    set table [wien_table 32e3 10e-12 1.024e6 [expr {0.3 * $f0}] [expr {30 * $f0}] 4000]
+    lmap ratio {0.8 1.0 1.3} {
+        set f [expr {$ratio * $f0}]
+        set mean [expr {0.5 * ([rcref::reference_sum $table $f phi0] + [rcref::reference_sum $table $f phi1])}]
+        expr {abs($mean - [rcref::harmonic_sum $table $f]) < 1e-12 * abs($mean)}
+    }
+} -result {1 1 1}
+
+test phase-shift {no shift weighs every harmonic alike, a quarter period late sees -Re H} -body {
+    set table {{1 0.0 -1.0} {2 0.0 -1.0} {3 0.0 2.0} {4 0.0 2.0}}
+    list [format %.6f [rcref::phase_sum $table 1.0 0.0 3]] \
+        [format %.6f [rcref::phase_sum {{1 1.0 0.0} {2 1.0 0.0}} 1.0 [expr {acos(-1) / 2}] 1]]
+} -result {1.222222 -1.000000}
+
+test phase-alternate-null {alternating null lies between the single-phase nulls} -body {
+    set table [wien_table 32e3 10e-12 1.024e6 [expr {0.3 * $f0}] [expr {30 * $f0}] 4000]
+    set null [rcref::square_null $table [expr {0.8 * $f0}] [expr {1.5 * $f0}]]
+    set low [rcref::reference_null $table [expr {0.6 * $null}] [expr {1.6 * $null}] phi0]
+    set high [rcref::reference_null $table [expr {0.6 * $null}] [expr {1.6 * $null}] phi1]
+    list [expr {$low < $null && $null < $high}] [expr {$null == [rcref::reference_null $table [expr {0.8 * $f0}] [expr {1.5 * $f0}] alternate]}]
+} -result {1 1}
+
+test phase-garbled {an unknown reference or a garbled shift fails} -body {
+    set table [wien_table 32e3 10e-12 0 [expr {0.3 * $f0}] [expr {30 * $f0}] 400]
+    list [catch {rcref::reference_null $table [expr {0.5 * $f0}] [expr {2 * $f0}] phi2} message] $message \
+        [catch {rcref::phase_sum $table $f0 x}] \
+        [catch {rcref::reference_null $table [expr {2 * $f0}] [expr {0.5 * $f0}] phi0}] \
+        [catch {rcref::reference_sum {{1e5 0 x} {1e8 0 1}} 1e6 phi0}]
+} -result {1 {reference must be phi0, phi1 or alternate: phi2} 1 1 1}
+
 test zero-line {zero of a line, points in both orders} -body {
     list [rcref::zero_crossing 0.98 -2.0 1.02 6.0] [rcref::zero_crossing 1.02 6.0 0.98 -2.0]
 } -result {0.99 0.99}
@@ -320,6 +368,79 @@ test recentre-garbled {a frequency that is not a number fails} -body {
         [string match {not a frequency*} $message] \
         [catch {rcref::recentre_jump_pct [dict replace [code_table 0.036 0.001] 3,56 x] 38 56 7}]
 } -result {1 1 1}
+
+test lock-known {production-test points and the trim target carried from 27 C} -body {
+    set points [rcref::lock_points 520e3 500e3 400e3 650e3]
+    list [lmap point [dict get $points points] {format %.3f [expr {$point / 1e6}]}] \
+        [dict get $points trimmable] [format %.2f [expr {[dict get $points reached] / 1e6}]]
+} -result {{14.976 18.304 16.640} 1 16.00}
+
+test lock-untrimmable {a target outside the window is left out, and the nearest end reached} -body {
+    set above [rcref::lock_points 520e3 520e3 520e3 700e3]
+    set below [rcref::lock_points 400e3 400e3 300e3 480e3]
+    list [llength [dict get $above points]] [dict get $above trimmable] \
+        [format %.2f [expr {[dict get $above reached] / 1e6}]] \
+        [dict get $below trimmable] [format %.2f [expr {[dict get $below reached] / 1e6}]]
+} -result {2 0 16.64 0 15.36}
+
+test lock-order {the window's ends in either order} -body {
+    list [rcref::lock_points 520e3 500e3 400e3 650e3] [rcref::lock_points 520e3 500e3 650e3 400e3]
+} -match glob -result {{points {*} trimmable 1 reached 16000000.0} {points {*} trimmable 1 reached 16000000.0}}
+
+test lock-garbled {a missing, garbled or non-positive null fails} -body {
+    list [catch {rcref::lock_points {} 500e3 400e3 650e3}] \
+        [catch {rcref::lock_points 520e3 x 400e3 650e3}] \
+        [catch {rcref::lock_points 520e3 500e3 0 650e3}] \
+        [catch {rcref::lock_points 520e3 500e3 400e3 nan}]
+} -result {1 1 1 1}
+
+# range 10 to 20 MHz, a 0.5 MHz coarse step at the bottom and 1 MHz at the top
+proc range_table {} {
+    return {0,0 10e6 1,0 10.5e6 8,32 15e6 14,63 19e6 15,63 20e6}
+}
+
+test margin-bottom {the bottom end's own step, points in both orders} -body {
+    list [format %.3f [rcref::range_margin_steps [range_table] {10.25e6 17.5e6}]] \
+        [format %.3f [rcref::range_margin_steps [range_table] {17.5e6 10.25e6}]]
+} -result {0.500 0.500}
+
+test margin-top {the top end's own step, points in both orders} -body {
+    list [format %.3f [rcref::range_margin_steps [range_table] {12e6 19.7e6}]] \
+        [format %.3f [rcref::range_margin_steps [range_table] {19.7e6 12e6}]]
+} -result {0.300 0.300}
+
+test margin-outside {a point outside the range is negative at either end} -body {
+    list [format %.3f [rcref::range_margin_steps [range_table] {9.5e6 15e6}]] \
+        [format %.3f [rcref::range_margin_steps [range_table] {15e6 21e6}]]
+} -result {-1.000 -1.000}
+
+test margin-ends {a code beyond the ends or a falling step fails} -body {
+    list [catch {rcref::range_margin_steps [dict replace [range_table] 8,32 21e6] {15e6}} message] $message \
+        [catch {rcref::range_margin_steps [dict replace [range_table] 1,0 9.9e6] {15e6}}] \
+        [catch {rcref::range_margin_steps [dict replace [range_table] 14,63 20.5e6] {15e6}}]
+} -result {1 {code 8,32 lies outside the range from code 0,0 to code 15,63} 1 1}
+
+test margin-garbled {missing or garbled input fails} -body {
+    list [catch {rcref::range_margin_steps [dict remove [range_table] 14,63] {15e6}} message] $message \
+        [catch {rcref::range_margin_steps [dict replace [range_table] 1,0 x] {15e6}}] \
+        [catch {rcref::range_margin_steps [range_table] {}}] \
+        [catch {rcref::range_margin_steps [range_table] {15e6 abc}}]
+} -result {1 {no frequency at code 14,63} 1 1 1}
+
+test extremes-known {lowest and highest over every node, in either column order} -body {
+    list [rcref::node_extremes {{0 0.1 1.8 0.9} {1 -0.61 1.2 1.9} {2 0.5 2.05 0.0}}] \
+        [rcref::node_extremes {{0 0.9 1.8 0.1} {1 1.9 1.2 -0.61} {2 0.0 2.05 0.5}}]
+} -result {{-0.61 2.05} {-0.61 2.05}}
+
+test extremes-garbled {an empty table, a row without a value or a garbled value fails} -body {
+    list [catch {rcref::node_extremes {}}] [catch {rcref::node_extremes {{0 1} {1}}}] \
+        [catch {rcref::node_extremes {{0 1 x}}}]
+} -result {1 1 1}
+
+test poly-ratio {res_high_po body at 85 and -40 C against 27 C} -body {
+    list [format %.5f [rcref::poly_resistance_ratio 85]] [format %.5f [rcref::poly_resistance_ratio -40]] \
+        [format %.5f [rcref::poly_resistance_ratio 27]] [catch {rcref::poly_resistance_ratio hot}]
+} -result {1.03354 0.97149 1.00000 1}
 
 # ring edges every 10 ns, then every 12 ns from 100 ns
 proc chain_edges {} {

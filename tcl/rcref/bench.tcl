@@ -179,8 +179,10 @@ proc rcref::strobed_bits {rows level} {
 # Computed square-wave null from the .ac of driver, bridge and the input
 # side of the chopper. The input chopper's gates sit at vcm, so every
 # switch is open and only the network ahead of the switches is seen. The
-# driver rails carry the stimulus, so its on-resistance is included.
-proc rcref::ac_null_deck {title {extra ""}} {
+# driver rails carry the stimulus, so its on-resistance is included. The
+# response goes to table, and before holds control lines for ahead of the
+# .ac.
+proc rcref::ac_null_deck {title {extra ""} {table ac.txt} {before ""}} {
     variable root
     set vdd [corner_value vdd]
     set deck "* $title\n[spice_header]"
@@ -197,11 +199,11 @@ proc rcref::ac_null_deck {title {extra ""}} {
     append deck "cwire_ap ap 0 5f\ncwire_an an 0 5f\n"
     append deck ".nodeset v(xdriver.qdrv)=$vdd v(xdriver.qchin)=0 v(xdriver.qchout)=0\n"
     append deck $extra
-    append deck ".control\nac dec 400 100k 30meg\n"
+    append deck ".control\n${before}ac dec 400 100k 30meg\n"
     append deck "let hd = (v(ap) - v(an)) / 2\n"
     append deck "let hre = real(hd)\nlet him = imag(hd)\n"
     append deck "set wr_singlescale\nset wr_vecnames=0\n"
-    append deck "wrdata ac.txt hre him\n.endc\n.end\n"
+    append deck "wrdata $table hre him\n.endc\n.end\n"
     return $deck
 }
 

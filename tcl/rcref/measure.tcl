@@ -4,7 +4,9 @@ namespace eval rcref {
     namespace export read_columns harmonic_sum square_null zero_crossing \
         bit_mean period_error_pct worst_abs figure test_offset_pct \
         bank_code wake_code_shift crossings shortest_cycle \
-        mean_period recentre_jump_pct chain_windows window_mean
+        mean_period recentre_jump_pct chain_windows window_mean \
+        phase_sum reference_sum reference_null lock_points range_margin_steps \
+        node_extremes poly_resistance_ratio
 }
 
 # numeric table from ngspice wrdata or a hand-written case
@@ -85,19 +87,54 @@ proc rcref::harmonic_sum {table f {highest 15}} {
     return $sum
 }
 
-# square-wave null: zero of harmonic_sum between lo and hi
-proc rcref::square_null {table lo hi {highest 15}} {
+# Charge per drive period with one reference alone, up to the constant of
+# harmonic_sum: sum over odd k of Re{H(k f) j^k exp(j k shift)}/k^2. shift
+# is the reference's delay from the quarter-period centre in radians of the
+# drive period, -pi/16 for PHI0 and +pi/16 for PHI1, and the mean of those
+# two sums is harmonic_sum.
+proc rcref::phase_sum {table f shift {highest 15}} {
+    if {![string is double -strict $shift]} {
+        error "not a phase: $shift"
+    }
+    set sum 0.0
+    for {set k 1} {$k <= $highest} {incr k 2} {
+        lassign [response_at $table [expr {$k * $f}]] re im
+        if {$k % 4 == 1} {
+            set part_re [expr {-$im}]
+            set part_im $re
+        } else {
+            set part_re $im
+            set part_im [expr {-$re}]
+        }
+        set sum [expr {$sum + ($part_re * cos($k * $shift) - $part_im * sin($k * $shift)) / ($k * $k)}]
+    }
+    return $sum
+}
+
+# charge with PHI0 or PHI1 alone, or with the two in alternation
+proc rcref::reference_sum {table f reference {highest 15}} {
+    set pi [expr {acos(-1)}]
+    switch -- $reference {
+        alternate {return [harmonic_sum $table $f $highest]}
+        phi0 {return [phase_sum $table $f [expr {-$pi / 16.0}] $highest]}
+        phi1 {return [phase_sum $table $f [expr {$pi / 16.0}] $highest]}
+        default {error "reference must be phi0, phi1 or alternate: $reference"}
+    }
+}
+
+# zero of reference_sum between lo and hi
+proc rcref::reference_null {table lo hi reference {highest 15}} {
     if {!($lo < $hi)} {
         error "empty search range $lo to $hi"
     }
-    set slo [harmonic_sum $table $lo $highest]
-    set shi [harmonic_sum $table $hi $highest]
+    set slo [reference_sum $table $lo $reference $highest]
+    set shi [reference_sum $table $hi $reference $highest]
     if {$slo * $shi > 0} {
         error "no null between $lo and $hi"
     }
     for {set step 0} {$step < 60} {incr step} {
         set mid [expr {0.5 * ($lo + $hi)}]
-        set smid [harmonic_sum $table $mid $highest]
+        set smid [reference_sum $table $mid $reference $highest]
         if {$smid * $slo > 0} {
             set lo $mid
             set slo $smid
@@ -106,6 +143,11 @@ proc rcref::square_null {table lo hi {highest 15}} {
         }
     }
     return [expr {0.5 * ($lo + $hi)}]
+}
+
+# square-wave null: zero of harmonic_sum between lo and hi
+proc rcref::square_null {table lo hi {highest 15}} {
+    return [reference_null $table $lo $hi alternate $highest]
 }
 
 # zero of the line through two points
@@ -447,4 +489,113 @@ proc rcref::window_mean {rows t_start t_end} {
         set previous $row
     }
     return [expr {$area / ($t_end - $t_start)}]
+}
+
+proc rcref::require_positive {name value} {
+    if {![string is double -strict $value] || [catch {expr {$value > 0}} positive] || !$positive} {
+        error "$name is not a positive number: $value"
+    }
+}
+
+# Frequencies that the DCO must reach at a corner: 0.9 and 1.1 times 32
+# times the computed null for the production test, and the trim target
+# carried from 27 C by the ratio of the computed nulls, but only if the
+# trim reaches it at 27 C, where it spans 32 times the PHI0 null to 32
+# times the PHI1 null. Returns a dict of points, trimmable (1 or 0) and
+# reached, the frequency nearest the target that the trim gives at 27 C.
+proc rcref::lock_points {null trim_null trim_phi0 trim_phi1 {target 16e6}} {
+    foreach name {null trim_null trim_phi0 trim_phi1 target} {
+        require_positive $name [set $name]
+    }
+    set low [expr {32.0 * min($trim_phi0, $trim_phi1)}]
+    set high [expr {32.0 * max($trim_phi0, $trim_phi1)}]
+    set points [list [expr {0.9 * 32.0 * $null}] [expr {1.1 * 32.0 * $null}]]
+    set trimmable [expr {$target >= $low && $target <= $high}]
+    if {$trimmable} {
+        lappend points [expr {$target * $null / $trim_null}]
+    }
+    set reached [expr {min(max($target, $low), $high)}]
+    return [dict create points $points trimmable $trimmable reached $reached]
+}
+
+# Least distance of the points from the ends of the DCO range, each counted
+# in the coarse step at its own end: f(1,0) - f(0,0) at the bottom and
+# f(15,63) - f(14,63) at the top. A point outside the range gives a
+# negative distance. frequency is a dict keyed "coarse,fine", and none of
+# its codes may lie outside f(0,0) to f(15,63).
+proc rcref::range_margin_steps {frequency points} {
+    if {[llength $points] == 0} {
+        error "no lock points"
+    }
+    dict for {code value} $frequency {
+        require_positive "frequency at code $code" $value
+    }
+    foreach code {0,0 1,0 14,63 15,63} {
+        if {![dict exists $frequency $code]} {
+            error "no frequency at code $code"
+        }
+    }
+    set bottom [dict get $frequency 0,0]
+    set top [dict get $frequency 15,63]
+    set bottom_step [expr {[dict get $frequency 1,0] - $bottom}]
+    set top_step [expr {$top - [dict get $frequency 14,63]}]
+    if {$bottom_step <= 0 || $top_step <= 0} {
+        error "the coarse steps at the ends of the range are not positive"
+    }
+    dict for {code value} $frequency {
+        if {$value < $bottom || $value > $top} {
+            error "code $code lies outside the range from code 0,0 to code 15,63"
+        }
+    }
+    set least ""
+    foreach point $points {
+        require_positive "lock point" $point
+        set margin [expr {min(($point - $bottom) / $bottom_step, ($top - $point) / $top_step)}]
+        if {$least eq "" || $margin < $least} {
+            set least $margin
+        }
+    }
+    return $least
+}
+
+# lowest and highest value in a table {t v ...}, every column after time
+proc rcref::node_extremes {rows} {
+    if {[llength $rows] == 0} {
+        error "no rows"
+    }
+    set low ""
+    set high ""
+    foreach row $rows {
+        if {[llength $row] < 2} {
+            error "not a time and a value: $row"
+        }
+        foreach value [lrange $row 1 end] {
+            if {![string is double -strict $value]} {
+                error "not a number: $value"
+            }
+            if {$low eq "" || $value < $low} {
+                set low $value
+            }
+            if {$high eq "" || $value > $high} {
+                set high $value
+            }
+        }
+    }
+    return [list $low $high]
+}
+
+# A res_high_po body at temp against 27 C, from the kit's tc1 and tc2
+# about its tnom of 30 C. The head resistance has no temperature
+# coefficient and is left out.
+proc rcref::poly_resistance_ratio {temp {reference 27}} {
+    foreach value [list $temp $reference] {
+        if {![string is double -strict $value]} {
+            error "not a temperature: $value"
+        }
+    }
+    set tc1 0.514e-3
+    set tc2 1.22e-6
+    set hot [expr {$temp - 30.0}]
+    set cold [expr {$reference - 30.0}]
+    return [expr {(1 + $tc1 * $hot + $tc2 * $hot * $hot) / (1 + $tc1 * $cold + $tc2 * $cold * $cold)}]
 }
