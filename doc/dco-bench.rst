@@ -23,6 +23,128 @@ The period 1 us after enable and the disabled current are no longer read here, b
 
 Chaining was checked on 17 neighbouring fine codes at coarse code 15 at tt against restarted runs of the same codes at reltol = 1e-5 with a 0.05 ns step cap. Reading the cycle that starts at the first rising edge of n2 after a change put single fine steps off by up to 200%, which is how the blend was found. Reading from the second edge, the fine steps differed from the reference by 2.8% rms and 6.0% at most over one cycle, and by 4.1% rms over two. Restarted runs under the bench's options differed by 4.0% rms and 6.1% at most, and without bypass and KLU by 5.8% rms and 13% at most. The chained periods run 0.04 to 0.07% longer than the restarted ones for every code alike, which the ratios that the rows use do not see. Loosening reltol to 2e-4 saved 18% of the iterations and doubled the step error (8.7% rms), so it was left at 1e-4.
 
+Range against the lock points
+-----------------------------
+
+Before the sweeps the bench runs the null bench's .ac of driver, bridge and integrator input (rcref::ac_null_deck) twice at once, at the corner and at 27 C with the corner's process, supply and resistor and capacitor corners. The 27 C deck has ``.temp 27`` after the header, which overrides the header's own ``.temp``, whereas ``.options temp=27`` in the same place is ignored. Each deck holds a res_high_po probe (w = 1.41, l = 137.5) at 1 V. The probe's resistance at the corner over that at 27 C must come within 2% of its change of the kit's ratio for the resistor body (tc1 = 0.514e-3 and tc2 = 1.22e-6 about 30 C), or the bench fails. The head resistance, under 1% of the probe, has no temperature coefficient and makes up the difference.
+
+Three nulls come from each table: the alternating null of rcref::square_null and the nulls with PHI0 alone and PHI1 alone (rcref::reference_null). A single reference delayed by φ from the quarter-period centre gives a charge proportional to the sum over odd k up to 15 of Re{H(kf) j^k exp(jkφ)}/k², with φ = -π/16 for PHI0 and +π/16 for PHI1. The mean of the two sums is the alternating sum. The loop locks at the PHI0 null with a bitstream density of 0 and at the PHI1 null with a density of 1, so the trim reaches 32 times the PHI0 null to 32 times the PHI1 null at 27 C.
+
+The lock points (rcref::lock_points) are the frequencies that the DCO must reach at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lock point
+     - Frequency
+   * - Production test, low
+     - 0.9 times 32 times the alternating null at the corner
+   * - Production test, high
+     - 1.1 times 32 times the alternating null at the corner
+   * - Trim target
+     - 16 MHz times the alternating null at the corner over that at 27 C, where 16 MHz lies inside the trim's window at 27 C
+
+range_margin_steps (rcref::range_margin_steps) is the least distance of the lock points from the ends of the range. It is counted in the coarse step at that end, f(1,0) - f(0,0) at the bottom and f(15,63) - f(14,63) at the top, and is negative for a point outside the range. The procedure fails if any code of the sweep lies outside f(0,0) to f(15,63).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - tracking_pct
+     - f(8,32) over 32 times the alternating null at the corner, less 1, in %
+   * - range_margin_steps
+     - Least distance of the lock points from the ends of the range, in coarse steps
+   * - lock_low_mhz, lock_high_mhz, lock_trim_mhz
+     - The lock points. lock_trim_mhz is printed only where 16 MHz is trimmable
+   * - trimmable
+     - 1 where 16 MHz lies inside the trim's window at 27 C, else 0
+   * - trim_nearest_mhz
+     - 16 MHz, or the nearer end of the trim's window at 27 C
+   * - null_khz, null_phi0_khz, null_phi1_khz
+     - Alternating, PHI0 and PHI1 nulls at the corner, and with the suffix _27c at 27 C
+   * - window_phi0_ratio, window_phi1_ratio
+     - The PHI0 and PHI1 nulls over the alternating null, at the corner and with the suffix _27c at 27 C
+   * - probe_ratio_27c
+     - The probe's resistance at the corner over that at 27 C
+
+The figures below come from ``signoff sim signoff/rcref.toml dco --corner CORNER`` at commit eda1c0c, on the present DCO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Range (MHz)
+     - 13.210 to 21.365
+     - 9.407 to 15.201
+     - 18.064 to 29.006
+   * - Alternating null, corner and 27 C (kHz)
+     - 514.039, 514.039
+     - 418.773, 406.866
+     - 652.768, 674.486
+   * - Window ratios, PHI0 and PHI1
+     - 0.7854, 1.2880
+     - 0.7855, 1.2877
+     - 0.7852, 1.2884
+   * - Trim's window at 27 C (MHz)
+     - 12.92 to 21.19
+     - 10.23 to 16.77
+     - 16.95 to 27.81
+   * - Lock points (MHz)
+     - 14.804, 18.094, 16.000
+     - 12.061, 14.741, 16.468
+     - 18.800, 22.977
+   * - trim_nearest_mhz
+     - 16.000
+     - 16.000
+     - 16.947
+   * - tracking_pct
+     - 0.349
+     - -12.380
+     - 7.778
+   * - range_margin_steps
+     - 4.211
+     - -2.279
+     - 1.791
+   * - probe_ratio_27c (kit body ratio)
+     - 1.00000 (1.00000)
+     - 0.97168 (0.97149)
+     - 1.03330 (1.03354)
+
+The window ratios at 27 C equal those at the corner to four digits. At ss the trim target carried to -40 C lies above the fastest code, and dco_range_margin is missed (failure note "DCO range short of the trim target at ss"). At ff 16 MHz lies below the trim's window at 27 C, so only the production test's points count there.
+
+Ring nodes in dco_glitch
+------------------------
+
+The dco_glitch bench saves n1, n2 and n3 in every run, from the disabled state through enable and the code change. node_min_v is the lowest voltage on any of them over every run, and node_max_over_v the highest less vdda. A third change, from 7,63 to 7,0 at the same twelve phases, switches in every fine unit at once as the first change after enable, while the switched-out plates still hold their precharge to vdda. fine_in_node_min_v is the lowest node voltage of that change alone, and cycle_ratio counts its cycles against the same settled period. The 36 changes are dealt alternately to two processes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff
+   * - cycle_ratio
+     - 0.9995
+     - 0.9980
+   * - node_min_v (V)
+     - -0.6934
+     - -0.7494
+   * - node_max_over_v (V)
+     - 0.0232
+     - 0.0331
+   * - fine_in_node_min_v (V)
+     - -0.6663
+     - -0.7285
+   * - CPU (min)
+     - 3.3
+     - 3.0
+
+These come from ``signoff sim signoff/rcref.toml dco_glitch --corner CORNER`` at commit eda1c0c. The lowest point is on n1 in every change that takes the fine field from 63 to 0, the change to 8,0 included, while n2 and n3 stay above 0.06 V. dco_node_min is missed at both corners (failure note "Ring node n1 kicked below ground by the fine bank"). The bench took 2.3 CPU minutes at tt with the two changes of commit 393bf7f.
+
 CPU
 ---
 
@@ -126,6 +248,28 @@ The figures below come from ``signoff sim signoff/rcref.toml dco`` at the corner
      - 18.5
      - not timed
      - ff
+   * - The same at commit 393bf7f, on the shared machine
+     - 157
+     - 12.1
+     - 6.9
+     - tt
+   * - The two .ac runs of the lock points added ahead of the sweeps, commit eda1c0c
+     - 157
+     - 11.5
+     - 6.5
+     - tt
+   * - The same
+     - 157
+     - 12.0
+     - 6.9
+     - ss
+   * - The same
+     - 157
+     - 9.9
+     - 5.3
+     - ff
+
+The two .ac runs of the lock points take 2 to 3 CPU seconds each, so the two runs at tt differ by the machine's load alone. Running them beside the first chained sweep would save about 3 s of wall time and put four processes on the machine at once, so they run ahead of it.
 
 The chained bench's run at tt shared the machine with two other benches. The sweep had got dearer for two reasons. The re-centre codes add 60 transients, and the DCO with bank retiming costs 2.2 times the CPU of the old one for each code (four codes of the fine sweep at tt: 31 s against 14 s). Most of that is the window gates, whose edges cut the time step twice a cycle each, and the keepers on the bank gates added half as much again at ff.
 
