@@ -23,19 +23,32 @@ cen en 0 5f
 
 xdut vdda 0 clk en drv_d chin_d chout_d dp dn chin chinb chout choutb rcref_driver
 
-* bridge and chopper loads
+* bridge, and the chopper switches' gates as in rcref_integrator
 vcm vcm 0 0.95
 xbridge dp dn vcm ap an 0 rcref_bridge
-cchin chin 0 30f
-cchinb chinb 0 30f
-cchout chout 0 30f
-cchoutb choutb 0 30f
+xinn1 vcm chin vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinn2 vcm chin vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinp1 vcm chin vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinp2 vcm chin vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinbn1 vcm chinb vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinbn2 vcm chinb vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinbp1 vcm chinb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinbp2 vcm chinb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoutn1 vcm chout vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutn2 vcm chout vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutp1 vcm chout vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutp2 vcm chout vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutbn1 vcm choutb vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutbn2 vcm choutb vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutbp1 vcm choutb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutbp2 vcm choutb vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * load steps for the output resistance
 iload dp 0 pwl(0 0 3.8u 0 3.801u 100u 3.9u 100u 3.901u 0 4.8u 0 4.801u -100u 4.9u -100u 4.901u 0)
 
 .control
-save v(dp) v(dn) v(chin) v(chinb) v(chout) v(choutb) v(mid) i(vsup)
+save v(dp) v(dn) v(chin) v(chinb) v(chout) v(choutb) v(mid) v(vdda) i(vsup)
+save v(xdut.drvgt) v(xdut.drvgc) v(xdut.chingt) v(xdut.chingc) v(xdut.choutgt) v(xdut.choutgc)
 tran 0.5n 7.2u
 meas tran park_dp find v(dp) at=0.45u
 meas tran park_dn find v(dn) at=0.45u
@@ -71,6 +84,14 @@ let dpdn_ns = 1e9*max(abs(ta1 - ta2), abs(tb1 - tb2))
 let isup = -i(vsup)
 meas tran iavg avg isup from=5u to=7u
 let idd_ua = iavg*1e6
-print rout_ohm rout_high rout_low skew_ns dpdn_ns idd_ua park_mv
+
+* outputs and the gates of the output stages against the cell's rails
+let node_min_v = 10
+let node_max_over_v = -10
+foreach node dp dn chin chinb chout choutb xdut.drvgt xdut.drvgc xdut.chingt xdut.chingc xdut.choutgt xdut.choutgc
+  let node_min_v = min(node_min_v, vecmin(v($node)))
+  let node_max_over_v = max(node_max_over_v, vecmax(v($node) - v(vdda)))
+end
+print rout_ohm rout_high rout_low skew_ns dpdn_ns idd_ua park_mv node_min_v node_max_over_v
 .endc
 .end

@@ -26,6 +26,7 @@ xload q 0 0 vddd vddd q_l sky130_fd_sc_hd__buf_2
 
 .control
 save v(clk) v(q) v(vdda) v(inp) v(inn)
+save v(xdut.tail) v(xdut.dp) v(xdut.dn) v(xdut.xp) v(xdut.xn) v(xdut.ip) v(xdut.in) v(xdut.sq) v(xdut.sb) v(xdut.qb)
 tran 0.1n 2.9u
 let clkn = v(clk) / v(vdda)
 let qn = v(q) / v(vdda)
@@ -72,9 +73,17 @@ let kick = abs(diff - base)
 meas tran kick_peak max kick from=495e-9 to=600e-9
 let kickback_uv = kick_peak * 1e6
 
+* every net of the cell against its rails
+let node_min_v = 10
+let node_max_over_v = -10
+foreach node q xdut.tail xdut.dp xdut.dn xdut.xp xdut.xn xdut.ip xdut.in xdut.sq xdut.sb xdut.qb
+  let node_min_v = min(node_min_v, vecmin(v($node)))
+  let node_max_over_v = max(node_max_over_v, vecmax(v($node) - v(vdda)))
+end
+
 let t_resolve_ns = worst * 1e9
 let offset_ok = ok
-print t_resolve_ns offset_ok kickback_uv
+print t_resolve_ns offset_ok kickback_uv node_min_v node_max_over_v
 .endc
 
 .end

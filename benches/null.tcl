@@ -100,6 +100,11 @@ set rows [rcref::read_columns [file join $dir ac.txt] 3]
 set f0 [expr {1.0 / (2 * acos(-1) * 32e3 * 10e-12)}]
 set computed [rcref::square_null $rows [expr {0.6 * $f0}] [expr {1.6 * $f0}]]
 
+# the bridge's own null, where the fundamental alone is in phase
+set fundamental [rcref::square_null $rows [expr {0.6 * $f0}] [expr {1.6 * $f0}] 1]
+lassign [rcref::response_at $rows $fundamental] re im
+set fundamental_gain [expr {hypot($re, $im)}]
+
 # net charge over the counted periods, as the change of vod
 set t_start [expr {$reset_periods * 32}]
 set t_end [expr {($reset_periods + $counted_periods) * 32}]
@@ -120,6 +125,8 @@ foreach log [rcref::spice_runs $dir $jobs] {
 }
 
 set found [expr {$computed * [rcref::zero_crossing 0.98 [lindex $charges 0] 1.02 [lindex $charges 1]]}]
+puts "fundamental_khz = [expr {$fundamental / 1e3}]"
+puts "fundamental_gain = $fundamental_gain"
 puts "computed_khz = [expr {$computed / 1e3}]"
 puts "found_khz = [expr {$found / 1e3}]"
 puts "vod_low_mv = [expr {1e3 * [lindex $charges 0]}]"

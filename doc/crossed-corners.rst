@@ -117,6 +117,11 @@ Driver
      - 12.4
      - 16.2
 
+The driver deck then loaded each chopper clock with 30 fF. It now loads
+them with the gates of the integrator's chopper switches, which moved the
+skew at tt from 0.035 to 0.033 ns (``signoff sim signoff/rcref.toml
+driver --corner tt``).
+
 Bridge
 ------
 
@@ -142,6 +147,12 @@ Bridge
 With the passives crossed against the transistors the null spans 368 to
 671 kHz, so the loop needs the DCO from 11.8 to 21.5 MHz. The DCO's range
 at each crossing is in the DCO table below.
+
+These figures came from the bridge_ac bench, an .ac of the bridge alone
+between ideal sources. That bench has since been removed, and the null
+bench prints the same null and gain (fundamental_khz and
+fundamental_gain) from its own .ac, in which the driver and the
+integrator's open input chopper load the bridge.
 
 Integrator
 ----------
