@@ -44,16 +44,30 @@ test: build/ctrl_wake_tb.vvp build/ctrl_loop_tb.vvp
 	$(VVP) -n build/ctrl_loop_tb.vvp | tee build/ctrl_loop_tb.log
 	@grep -q ' passed, 0 failed' build/ctrl_loop_tb.log
 
-# signoff on every configuration; PASS or OPEN (all open items pending) passes
+# Every configuration at once, each to its own log, because
+# integrator.toml alone leaves most cores idle. PASS or OPEN (all open
+# items pending) with a zero exit code passes.
 signoff: all
-	@status=0; \
+	@pids=; \
 	for config in $(CONFIGS); do \
-	    start=$$(date +%s); \
-	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
-	    code=$$?; \
-	    tail -n 60 build/$$(basename $$config .toml).signoff.log; \
-	    verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
-	    echo "$$config: $$verdict ($$(( $$(date +%s) - start )) s wall)"; \
+	    name=$$(basename $$config .toml); \
+	    rm -f build/$$name.signoff.wall; \
+	    ( start=$$(date +%s); \
+	      signoff run $$config > build/$$name.signoff.log 2>&1; code=$$?; \
+	      echo $$(( $$(date +%s) - start )) > build/$$name.signoff.wall; \
+	      exit $$code ) & \
+	    pids="$$pids $$!"; \
+	done; \
+	codes=; \
+	for pid in $$pids; do wait $$pid; codes="$$codes $$?"; done; \
+	status=0; set -- $$codes; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    code=$$1; shift; \
+	    tail -n 60 build/$$name.signoff.log; \
+	    verdict=$$(tail -n 1 build/$$name.signoff.log); \
+	    wall=$$(cat build/$$name.signoff.wall 2>/dev/null) || { wall=unknown; status=1; }; \
+	    echo "$$config: $$verdict (exit $$code, $$wall s wall)"; \
 	    case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
 	    [ $$code -eq 0 ] || status=1; \
 	done; \
