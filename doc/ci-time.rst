@@ -496,3 +496,35 @@ code, and the plain-deck benches, the layout and the tests 12. Options that cut 
 or null runs further moved their figures (above). The aim stands in
 signoff/pending with the best figure, 218.4 CPU-minutes and 34 minutes
 at d6ba648.
+
+Configurations side by side
+---------------------------
+
+``make signoff`` starts ``signoff run`` on every configuration in
+signoff/ at once, each with its own log (build/NAME.signoff.log), and
+waits for all of them before it prints each log's tail, its verdict, its
+exit code and its wall time. signoff/integrator.toml takes about three
+minutes and keeps few cores busy, so it runs beside signoff/rcref.toml
+rather than ahead of it. The target fails unless every verdict is SIGNOFF
+PASS or SIGNOFF OPEN and every exit code is zero.
+
+Null ratio
+----------
+
+A CPU total taken on a shared machine moves with its load, by 17% between
+two runs of the same benches above. .ci/run therefore also prints the
+total as a multiple of the CPU time of one null transient in the same
+run, because the load slows both alike. The transient is the null
+bench's run at 0.98 times the computed null at tt, from the nominal run
+and not a mismatch sample, and its CPU time is its user and system
+seconds. signoff leaves that run in
+build/signoff/rcref/spec/null/tt/, and the transient's time in
+null_0.98.cpu there. The last three lines of .ci/run are the wall time,
+the CPU total in CPU-minutes, and that ratio with the transient's CPU
+seconds. They are printed whether or not the checks pass. A missing,
+unreadable or garbled file fails the run, because the ratio would
+otherwise go unreported (.ci/null_ratio.tcl, tested on made-up run
+folders by tests/ci.test).
+
+The wall time, CPU total and ratio of the configurations side by side
+are recorded here after the clean-clone run of .ci/run.

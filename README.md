@@ -147,6 +147,7 @@ make picture            # the layout picture doc/rcref_integrator_layout.png
 ```
 
 `make check` is what continuous integration runs (.ci/run), which prints
-its wall time and the CPU time of every child. It needs ngspice 45 with
+its wall time, the CPU time of every child, and that CPU time as a
+multiple of one null transient of the same run. It needs ngspice 45 with
 d_cosim, Icarus Verilog 13, tclsh 8.6, Magic with the sky130A PDK under
 $PDK_ROOT, and KLayout's Python module for the layout picture.
