@@ -72,6 +72,10 @@ because the extracted core is flat, and the wake period is read on the DCO
 alone (benches/wake.tcl). Margin is the distance from the worst figure to
 the nearer limit.
 
+The driver and latch rows came after those runs. Their figures are from
+`signoff sim signoff/rcref.toml BENCH --corner C` at tt, ss and ff at
+commit 3867129.
+
 The production test's codes reached +10.06% and -10.07% from 32 times the
 computed null at tt, +10.15% and -9.63% at ss, and +10.81% and -9.65% at
 ff, inside the bench's 8 to 12%.
@@ -107,6 +111,13 @@ ff, inside the bench's 8 to 12%.
 | Bias current error 5 us after a supply dip to 1.0 V with en high | at most 5 | 0.01079 | % | ss | 4.989 | schematic | met |
 | Bias current error 5 us after a supply dip to 0.4 V with en high | at most 5 | 0.062359 | % | ss | 4.938 | schematic | met |
 | Start-up branch current once the bias runs | at most 100 | 59.201 | nA | ff | 40.8 | schematic | met |
+| Skew between the bridge drive and the chopper clocks, either edge | at most 0.3 | 0.043 | ns | ss | 0.257 | schematic | met |
+| Output resistance of the bridge drive, high or low | at most 150 | 83.64 | ohm | ss | 66.36 | schematic | met |
+| Lowest voltage on the driver's outputs and output-stage gates | at least -0.3 | -0.089853 | V | ss | 0.2101 | schematic | met |
+| Highest voltage above vdda on the driver's outputs and output-stage gates | at most 0.3 | 0.11301 | V | ss | 0.187 | schematic | met |
+| Latch resolution of 1 mV of either sign at 0.7, 0.85 and 1.0 V common mode | at most 20 | 2.169 | ns | ss | 17.83 | schematic | met |
+| Lowest voltage on any net of the latch | at least -0.3 | -0.20718 | V | ss | 0.09282 | schematic | met |
+| Highest voltage above vdda on any net of the latch | at most 0.3 | 0.25998 | V | ff | 0.04002 | schematic | met |
 | Shortest clock cycle over a code change against the settled period | at least 0.9 | 0.998 |  | ff | 0.098 | schematic | met |
 | Largest frequency jump of a coarse re-centre | at most 0.2 | 0.1348 | % | ss | 0.0652 | schematic | met |
 
