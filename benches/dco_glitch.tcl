@@ -2,7 +2,7 @@
 # falling, that ends after a code change, over the settled period of the
 # faster of 7,63 and 8,0. The change from 7,63 to 8,0 and back moves every
 # bank bit, and the change from 7,63 to 7,0 switches in every fine unit at
-# once while its plates still hold the precharge to vdda. Each lands at
+# once as the first change after enable. Each lands at
 # twelve phases of one ring period. node_min_v and node_max_over_v are the
 # lowest voltage and the highest less vdda on n1, n2 and n3 over every run.
 

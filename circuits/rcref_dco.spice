@@ -1,67 +1,115 @@
+* retimed bank gate: the code reaches q only while open is high, and a
+* keeper holds q between windows, because a floating gate of an off switch
+* is lifted by its plate's swing
+.subckt rcref_dco_gate code open shut q vdda vss
+xmtn code open q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+xmtp code shut q vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+xmka qb q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
+xmkb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
+xmkc ku qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+xmkd q open ku vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
+xmke q shut kv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
+xmkf kv qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+* 20 fF sets q's edge through the pass gate to about 1 ns, holds q against
+* the plate's swing through the switch overlap (under 3 fF), and keeps q's
+* charge above the simulator's charge tolerance, so a long time step cannot
+* land the keeper in its other state
+xch q vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+.ends rcref_dco_gate
+
 .subckt rcref_dco vdda vss en c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 clk
 
+* The ring's delay is the RC time of each node to the next sense threshold,
+* plus the inverters' own delay. Because a node never settles within a
+* period, every picosecond of inverter delay costs about 2.3 ps in each
+* node's swing, so the chains are lvt and short. The MOS capacitors on each
+* node lose capacitance where the inverters slow down (high threshold, low
+* supply) and hold the ring on the bridge over process and supply
+* (doc/failures/dco-tracking.rst).
+
 * stage 1 sense with enable
-xmp1a s1 n3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt and long, threshold near mid-rail, little crowbar
+xmp1a s1 n3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold near mid-rail with the nfet below
 xmp1b s1 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static pull-up
-xmn1a s1 n3 e1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit crowbar on slow node
+xmn1a s1 n3 e1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gain at mid-rail down to ss, -40 C and 1.62 V
 xmn1b e1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, adds little to the stack
 
-* stage 1 odd inversion
-xmp1m m1 s1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the stage 1 driver, long to cut leakage while disabled
-xmn1m m1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sharpens sense edge, drives the stage 1 driver
+* stage 1 driver
+xmp1m m1 s1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ lvt, fanout of six into the driver
+xmn1m m1 s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, fanout of six into the driver
+xmp1d d1 m1 vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ on-resistance about 1% of the stage resistor at ss
+xmn1d d1 m1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ on-resistance about 1% of the stage resistor at ss
 
-* Stage 1 is stage 2 scaled by three: a third of its driver and resistor
-* resistance, three times its node capacitance and three coarse units a
-* step. Every node then keeps one waveform at every code, so the coarse step
-* counted in fine steps stays a ratio of unit counts (36) over codes and
-* corners.
-* stage 1 driver and resistor
-xmp1d d1 m1 vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three stage 2 drivers, see above
-xmn1d d1 m1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three stage 2 drivers, see above
-xr1 d1 n1 vss sky130_fd_pr__res_high_po_0p35 l=17.4 $ one segment of the stage 2 resistor, length places the code range over 0.9 to 1.1 times the null at ss and ff
-xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=6 $ with the fine bank at mid code, three times n2
+* Stage 1 is stage 2 scaled by three: a third of its resistance, three
+* times its node capacitance and three coarse units a step. Every node then
+* keeps one waveform at every code, so the coarse step counted in fine
+* steps stays a ratio of unit counts (36) over codes and corners.
+xr1 d1 n1 vss sky130_fd_pr__res_high_po_0p35 l=16.4 $ one segment of the stage 2 resistor
+xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=5.12 l=5.12 $ six units' area in one plate, with the fine bank's fixed part three times n2
+xmc1 vss n1 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=3 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ three times n2's
+xmd1 vdda n1 vdda vdda sky130_fd_pr__pfet_01v8 w=4.5 l=3 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ three times n2's
 cw1 n1 vss 4f $ estimated wire load
 
 * stage 2
-xmp2s s2 n1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt and long, threshold near mid-rail, little crowbar
-xmn2s s2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit crowbar on slow node
-xmp2d d2 s2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ on-resistance well under ring resistor
-xmn2d d2 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on-resistance well under ring resistor
-xr2a d2 r2a vss sky130_fd_pr__res_high_po_0p35 l=17.4 $ three stage 1 resistors
-xr2b r2a r2b vss sky130_fd_pr__res_high_po_0p35 l=17.4 $ three stage 1 resistors
-xr2c r2b n2 vss sky130_fd_pr__res_high_po_0p35 l=17.4 $ three stage 1 resistors
-xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=19 $ node capacitance for 16.5 MHz at mid code
+xmp2s s2 n1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as stage 1 sense
+xmn2s s2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1 sense
+xmp2a a2 s2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the sense
+xmn2a a2 s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the sense
+xmp2b b2 a2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ lvt, fanout of three
+xmn2b b2 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, fanout of three
+xmp2d d2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ on-resistance about 1% of the stage resistor at ss
+xmn2d d2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance about 1% of the stage resistor at ss
+xr2a d2 r2a vss sky130_fd_pr__res_high_po_0p35 l=16.4 $ three stage 1 resistors
+xr2b r2a r2b vss sky130_fd_pr__res_high_po_0p35 l=16.4 $ three stage 1 resistors
+xr2c r2b n2 vss sky130_fd_pr__res_high_po_0p35 l=16.4 $ three stage 1 resistors
+xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=9.22 l=9.22 $ 19 units' area in one plate, whose edge moves the capacitance as the bridge's does
+xmc2 vss n2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ tracking, see above
+xmd2 vdda n2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ tracking, see above
 cw2 n2 vss 6f $ estimated wire load
 
 * stage 3
-xmp3s s3 n2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt and long, threshold near mid-rail, little crowbar
-xmn3s s3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit crowbar on slow node
-xmp3d d3 s3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ on-resistance well under ring resistor
-xmn3d d3 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on-resistance well under ring resistor
-xr3a d3 r3a vss sky130_fd_pr__res_high_po_0p35 l=17.4 $ three stage 1 resistors
-xr3b r3a r3b vss sky130_fd_pr__res_high_po_0p35 l=17.4 $ three stage 1 resistors
-xr3c r3b n3 vss sky130_fd_pr__res_high_po_0p35 l=17.4 $ three stage 1 resistors
-xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=19 $ node capacitance for 16.5 MHz at mid code
+xmp3s s3 n2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as stage 1 sense
+xmn3s s3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1 sense
+xmp3a a3 s3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the sense
+xmn3a a3 s3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the sense
+xmp3b b3 a3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ lvt, fanout of three
+xmn3b b3 a3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, fanout of three
+xmp3d d3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ on-resistance about 1% of the stage resistor at ss
+xmn3d d3 b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance about 1% of the stage resistor at ss
+xr3a d3 r3a vss sky130_fd_pr__res_high_po_0p35 l=16.4 $ three stage 1 resistors
+xr3b r3a r3b vss sky130_fd_pr__res_high_po_0p35 l=16.4 $ three stage 1 resistors
+xr3c r3b n3 vss sky130_fd_pr__res_high_po_0p35 l=16.4 $ three stage 1 resistors
+xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=9.22 l=9.22 $ as n2
+xmc3 vss n3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as n2
+xmd3 vdda n3 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as n2
 cw3 n3 vss 4f $ estimated wire load
 
-* coarse code inverters
-xmpc0 gc0 c0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmnc0 gc0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmpc1 gc1 c1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmnc1 gc1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmpc2 gc2 c2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmnc2 gc2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmpc3 gc3 c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmnc3 gc3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+* Every bank switch is held closed while disabled, so every plate sits at
+* ground, and the code reaches each node's switches at its first window
+* after enable, with the node low. A plate opened there starts level with
+* its node and swings inside the rails. code_en reaches the code gates
+* after the windows have shut, because a window still open as the code
+* changes would let the switch move outside the window.
+xmpe1 en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow edge into the hold capacitor
+xmne1 en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow edge into the hold capacitor
+xche en_b vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 1 ns after the windows
+xmpe2 code_en en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmne2 code_en en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* bank retiming
-* Each node's bank gates follow the code only while that node is low and a
-* crossing away from its next edge, so a code change never moves a node near
-* its threshold. A keeper, enabled only while the window is shut, holds each
-* gate between windows, because a floating gate of an off switch is lifted
-* by its plate's swing. The windows
-* stay open while disabled, so the code reaches the banks and the precharge
-* before the ring starts.
+* code gates, high (switch closed) while disabled
+xgc0 c0 code_en vss vss vdda vdda gc0 sky130_fd_sc_hd__nand2_1
+xgc1 c1 code_en vss vss vdda vdda gc1 sky130_fd_sc_hd__nand2_1
+xgc2 c2 code_en vss vss vdda vdda gc2 sky130_fd_sc_hd__nand2_1
+xgc3 c3 code_en vss vss vdda vdda gc3 sky130_fd_sc_hd__nand2_1
+xgf0 f0 code_en vss vss vdda vdda gf0 sky130_fd_sc_hd__nand2_1
+xgf1 f1 code_en vss vss vdda vdda gf1 sky130_fd_sc_hd__nand2_1
+xgf2 f2 code_en vss vss vdda vdda gf2 sky130_fd_sc_hd__nand2_1
+xgf3 f3 code_en vss vss vdda vdda gf3 sky130_fd_sc_hd__nand2_1
+xgf4 f4 code_en vss vss vdda vdda gf4 sky130_fd_sc_hd__nand2_1
+xgf5 f5 code_en vss vss vdda vdda gf5 sky130_fd_sc_hd__nand2_1
+
+* Windows. Each node's bank gates follow the code only while that node is
+* low and a crossing away from its next edge, so a code change never moves
+* a node near its threshold. Every window is open while disabled.
 xopen1 d1 d3 en vss vss vdda vdda open1 sky130_fd_sc_hd__o21ai_1 $ n1: from n2 falling to n3 falling
 xopen2 m1 d2 en vss vss vdda vdda open2 sky130_fd_sc_hd__o21ai_1 $ n2: from n3 falling to n1 rising
 xinvd2 d2 vss vss vdda vdda d2b sky130_fd_sc_hd__inv_1
@@ -70,184 +118,25 @@ xshut1 open1 vss vss vdda vdda shut1 sky130_fd_sc_hd__inv_1
 xshut2 open2 vss vss vdda vdda shut2 sky130_fd_sc_hd__inv_1
 xshut3 open3 vss vss vdda vdda shut3 sky130_fd_sc_hd__inv_1
 
-* coarse gates of n1
-xmtc10n gc0 open1 q1c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtc10p gc0 shut1 q1c0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkc10a q1c0b q1c0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc10b q1c0b q1c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc10c q1c0u q1c0b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkc10d q1c0 open1 q1c0u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc10e q1c0 shut1 q1c0v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc10f q1c0v q1c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmtc11n gc1 open1 q1c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtc11p gc1 shut1 q1c1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkc11a q1c1b q1c1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc11b q1c1b q1c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc11c q1c1u q1c1b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkc11d q1c1 open1 q1c1u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc11e q1c1 shut1 q1c1v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc11f q1c1v q1c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmtc12n gc2 open1 q1c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtc12p gc2 shut1 q1c2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkc12a q1c2b q1c2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc12b q1c2b q1c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc12c q1c2u q1c2b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkc12d q1c2 open1 q1c2u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc12e q1c2 shut1 q1c2v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc12f q1c2v q1c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmtc13n gc3 open1 q1c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtc13p gc3 shut1 q1c3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkc13a q1c3b q1c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc13b q1c3b q1c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc13c q1c3u q1c3b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkc13d q1c3 open1 q1c3u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc13e q1c3 shut1 q1c3v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc13f q1c3v q1c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-
-* coarse gates of n2
-xmtc20n gc0 open2 q2c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtc20p gc0 shut2 q2c0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkc20a q2c0b q2c0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc20b q2c0b q2c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc20c q2c0u q2c0b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkc20d q2c0 open2 q2c0u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc20e q2c0 shut2 q2c0v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc20f q2c0v q2c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmtc21n gc1 open2 q2c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtc21p gc1 shut2 q2c1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkc21a q2c1b q2c1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc21b q2c1b q2c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc21c q2c1u q2c1b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkc21d q2c1 open2 q2c1u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc21e q2c1 shut2 q2c1v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc21f q2c1v q2c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmtc22n gc2 open2 q2c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtc22p gc2 shut2 q2c2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkc22a q2c2b q2c2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc22b q2c2b q2c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc22c q2c2u q2c2b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkc22d q2c2 open2 q2c2u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc22e q2c2 shut2 q2c2v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc22f q2c2v q2c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmtc23n gc3 open2 q2c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtc23p gc3 shut2 q2c3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkc23a q2c3b q2c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc23b q2c3b q2c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc23c q2c3u q2c3b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkc23d q2c3 open2 q2c3u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc23e q2c3 shut2 q2c3v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc23f q2c3v q2c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-
-* coarse gates of n3
-xmtc30n gc0 open3 q3c0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtc30p gc0 shut3 q3c0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkc30a q3c0b q3c0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc30b q3c0b q3c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc30c q3c0u q3c0b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkc30d q3c0 open3 q3c0u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc30e q3c0 shut3 q3c0v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc30f q3c0v q3c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmtc31n gc1 open3 q3c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtc31p gc1 shut3 q3c1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkc31a q3c1b q3c1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc31b q3c1b q3c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc31c q3c1u q3c1b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkc31d q3c1 open3 q3c1u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc31e q3c1 shut3 q3c1v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc31f q3c1v q3c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmtc32n gc2 open3 q3c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtc32p gc2 shut3 q3c2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkc32a q3c2b q3c2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc32b q3c2b q3c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc32c q3c2u q3c2b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkc32d q3c2 open3 q3c2u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc32e q3c2 shut3 q3c2v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc32f q3c2v q3c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmtc33n gc3 open3 q3c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtc33p gc3 shut3 q3c3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkc33a q3c3b q3c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc33b q3c3b q3c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkc33c q3c3u q3c3b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkc33d q3c3 open3 q3c3u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc33e q3c3 shut3 q3c3v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkc33f q3c3v q3c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-
-* fine gates
-xmtf0n gf0 open1 qf0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtf0p gf0 shut1 qf0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkf0a qf0b qf0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkf0b qf0b qf0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkf0c qf0u qf0b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkf0d qf0 open1 qf0u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkf0e qf0 shut1 qf0v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkf0f qf0v qf0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmtf1n gf1 open1 qf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtf1p gf1 shut1 qf1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkf1a qf1b qf1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkf1b qf1b qf1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkf1c qf1u qf1b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkf1d qf1 open1 qf1u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkf1e qf1 shut1 qf1v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkf1f qf1v qf1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmtf2n gf2 open1 qf2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtf2p gf2 shut1 qf2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkf2a qf2b qf2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkf2b qf2b qf2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkf2c qf2u qf2b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkf2d qf2 open1 qf2u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkf2e qf2 shut1 qf2v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkf2f qf2v qf2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmtf3n gf3 open1 qf3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtf3p gf3 shut1 qf3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkf3a qf3b qf3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkf3b qf3b qf3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkf3c qf3u qf3b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkf3d qf3 open1 qf3u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkf3e qf3 shut1 qf3v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkf3f qf3v qf3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmtf4n gf4 open1 qf4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtf4p gf4 shut1 qf4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkf4a qf4b qf4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkf4b qf4b qf4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkf4c qf4u qf4b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkf4d qf4 open1 qf4u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkf4e qf4 shut1 qf4v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkf4f qf4v qf4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmtf5n gf5 open1 qf5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmtf5p gf5 shut1 qf5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmkf5a qf5b qf5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkf5b qf5b qf5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmkf5c qf5u qf5b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmkf5d qf5 open1 qf5u vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkf5e qf5 shut1 qf5v vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
-xmkf5f qf5v qf5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-
-* hold capacitors on the retimed bank gates: 20 fF each sets the gate's edge
-* through the pass gate to about 1 ns and holds the gate against the plate's
-* 1.4 V swing through the switch overlap (under 3 fF), and it keeps each
-* gate's charge above the simulator's charge tolerance, so a long time step
-* cannot land the keeper in its other state
-xch1c0 q1c0 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xch1c1 q1c1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xch1c2 q1c2 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xch1c3 q1c3 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xch2c0 q2c0 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xch2c1 q2c1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xch2c2 q2c2 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xch2c3 q2c3 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xch3c0 q3c0 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xch3c1 q3c1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xch3c2 q3c2 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xch3c3 q3c3 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xchf0 qf0 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xchf1 qf1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xchf2 qf2 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xchf3 qf3 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xchf4 qf4 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xchf5 qf5 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-
-* a switched-out bottom plate is precharged to vdda while disabled, so it starts
-* level with its node and never swings below ground to forward-bias the switch drain
+* retimed gates
+xq1c0 gc0 open1 shut1 q1c0 vdda vss rcref_dco_gate
+xq1c1 gc1 open1 shut1 q1c1 vdda vss rcref_dco_gate
+xq1c2 gc2 open1 shut1 q1c2 vdda vss rcref_dco_gate
+xq1c3 gc3 open1 shut1 q1c3 vdda vss rcref_dco_gate
+xq2c0 gc0 open2 shut2 q2c0 vdda vss rcref_dco_gate
+xq2c1 gc1 open2 shut2 q2c1 vdda vss rcref_dco_gate
+xq2c2 gc2 open2 shut2 q2c2 vdda vss rcref_dco_gate
+xq2c3 gc3 open2 shut2 q2c3 vdda vss rcref_dco_gate
+xq3c0 gc0 open3 shut3 q3c0 vdda vss rcref_dco_gate
+xq3c1 gc1 open3 shut3 q3c1 vdda vss rcref_dco_gate
+xq3c2 gc2 open3 shut3 q3c2 vdda vss rcref_dco_gate
+xq3c3 gc3 open3 shut3 q3c3 vdda vss rcref_dco_gate
+xqf0 gf0 open1 shut1 qf0 vdda vss rcref_dco_gate
+xqf1 gf1 open1 shut1 qf1 vdda vss rcref_dco_gate
+xqf2 gf2 open1 shut1 qf2 vdda vss rcref_dco_gate
+xqf3 gf3 open1 shut1 qf3 vdda vss rcref_dco_gate
+xqf4 gf4 open1 shut1 qf4 vdda vss rcref_dco_gate
+xqf5 gf5 open1 shut1 qf5 vdda vss rcref_dco_gate
 
 * coarse bank on n1
 xcc10 n1 bc10 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=3 $ copies of the 2 um unit, exactly binary
@@ -258,14 +147,6 @@ xmsc10 bc10 q1c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=3 ad=0.1218 as=
 xmsc11 bc11 q1c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmsc12 bc12 q1c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmsc13 bc13 q1c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmqc10 bc10 en hc10 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc10 hc10 q1c0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqc11 bc11 en hc11 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc11 hc11 q1c1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqc12 bc12 en hc12 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc12 hc12 q1c2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqc13 bc13 en hc13 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc13 hc13 q1c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 
 * coarse bank on n2
 xcc20 n2 bc20 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 $ copies of the 2 um unit, exactly binary
@@ -276,14 +157,6 @@ xmsc20 bc20 q2c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=
 xmsc21 bc21 q2c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmsc22 bc22 q2c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmsc23 bc23 q2c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmqc20 bc20 en hc20 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc20 hc20 q2c0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqc21 bc21 en hc21 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc21 hc21 q2c1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqc22 bc22 en hc22 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc22 hc22 q2c2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqc23 bc23 en hc23 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc23 hc23 q2c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 
 * coarse bank on n3
 xcc30 n3 bc30 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 $ copies of the 2 um unit, exactly binary
@@ -294,31 +167,10 @@ xmsc30 bc30 q3c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=
 xmsc31 bc31 q3c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmsc32 bc32 q3c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmsc33 bc33 q3c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmqc30 bc30 en hc30 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc30 hc30 q3c0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqc31 bc31 en hc31 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc31 hc31 q3c1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqc32 bc32 en hc32 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc32 hc32 q3c2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqc33 bc33 en hc33 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhc33 hc33 q3c3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 
 * Fine bank on n1. Three units from each unit's bottom plate to vss leave a
 * quarter of the unit switched, so a fine step is a twelfth of a coarse unit
-* on n2. A switched-out plate swings a quarter of n1's swing and stays inside
-* the rails.
-xmpf0 gf0 f0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmnf0 gf0 f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmpf1 gf1 f1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmnf1 gf1 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmpf2 gf2 f2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmnf2 gf2 f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmpf3 gf3 f3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmnf3 gf3 f3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmpf4 gf4 f4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmnf4 gf4 f4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmpf5 gf5 f5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-xmnf5 gf5 f5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+* on n2. A switched-out plate swings a quarter of n1's swing.
 xcf0 n1 bf0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 $ copies of the 2 um unit, exactly binary
 xgf0 bf0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=3 $ three units a fine unit
 xcf1 n1 bf1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ copies of the 2 um unit, exactly binary
@@ -337,18 +189,6 @@ xmsf2 bf2 qf2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1
 xmsf3 bf3 qf3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmsf4 bf4 qf4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
 xmsf5 bf5 qf5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with unit count
-xmqf0 bf0 en hf0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhf0 hf0 qf0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqf1 bf1 en hf1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhf1 hf1 qf1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqf2 bf2 en hf2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhf2 hf2 qf2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqf3 bf3 en hf3 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhf3 hf3 qf3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqf4 bf4 en hf4 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhf4 hf4 qf4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
-xmqf5 bf5 en hf5 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while running, scaled with unit count
-xmhf5 hf5 qf5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge while disabled
 
 * clock buffer
 xmpk1 k1 m1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on m1
