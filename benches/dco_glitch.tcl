@@ -4,7 +4,8 @@
 # bank bit, and the change from 7,63 to 7,0 switches in every fine unit at
 # once as the first change after enable. Each lands at
 # twelve phases of one ring period. node_min_v and node_max_over_v are the
-# lowest voltage and the highest less vdda on n1, n2 and n3 over every run.
+# lowest voltage and the highest less vdda on n1, n2 and n3 over every run,
+# and plate_min_v the lowest on any bank capacitor's switched plate.
 
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require rcref::bench
@@ -24,14 +25,21 @@ set after_cycles 5
 set options "method=gear bypass=1 klu"
 
 set nodes "v(xdut.n1) v(xdut.n2) v(xdut.n3)"
+set plates {}
+foreach plate {bc10 bc11 bc12 bc13 bc20 bc21 bc22 bc23 bc30 bc31 bc32 bc33 bf0 bf1 bf2 bf3 bf4 bf5} {
+    lappend plates "v(xdut.$plate)"
+}
+append nodes " [join $plates]"
 
-# clk's rising and falling edges, and the lowest and highest ring node, of
-# a run's table {t clk n1 n2 n3}
+# clk's rising and falling edges, the lowest and highest ring node, and the
+# lowest bank plate, of a run's table {t clk n1 n2 n3 plates...}
 proc read_run {dir file} {
-    global half
-    set rows [rcref::read_columns [file join $dir $file] 5]
+    global half plates
+    set rows [rcref::read_columns [file join $dir $file] [expr {5 + [llength $plates]}]]
     set edges [rcref::crossings [lmap row $rows {lrange $row 0 1}] $half]
-    return [concat $edges [rcref::node_extremes [lmap row $rows {lreplace $row 1 1}]]]
+    set ring [rcref::node_extremes [lmap row $rows {concat [lindex $row 0] [lrange $row 2 4]}]]
+    set plate_low [lindex [rcref::node_extremes [lmap row $rows {concat [lindex $row 0] [lrange $row 5 end]}]] 0]
+    return [concat $edges $ring [list $plate_low]]
 }
 
 # settled period of each code
@@ -49,15 +57,17 @@ rcref::spice_runs $dir $jobs
 set settled {}
 set references {}
 set lows {}
+set plate_lows {}
 set highs {}
 foreach index {0 1} {
-    lassign [read_run $dir settled$index.txt] rising falling low high
+    lassign [read_run $dir settled$index.txt] rising falling low high plate_low
     if {[llength $rising] < $change_cycle + 4} {
         error "settled run $index: [llength $rising] rising edges"
     }
     lappend settled [rcref::mean_period $rising [lindex $rising 3] [lindex $rising end]]
     lappend references [lindex $rising $change_cycle]
     lappend lows $low
+    lappend plate_lows $plate_low
     lappend highs $high
 }
 set shorter [tcl::mathfunc::min {*}$settled]
@@ -99,7 +109,7 @@ foreach change $changes {
     set case_low ""
     for {set phase 0} {$phase < $phases} {incr phase} {
         set t_change [change_time $from $phase]
-        lassign [read_run $dir change${case}_$phase.txt] rising falling low high
+        lassign [read_run $dir change${case}_$phase.txt] rising falling low high plate_low
         set cycle [expr {min([rcref::shortest_cycle $rising $t_change],
                              [rcref::shortest_cycle $falling $t_change])}]
         if {$worst eq "" || $cycle < $worst} {
@@ -109,6 +119,7 @@ foreach change $changes {
             set worst_phase $phase
         }
         lappend lows $low
+        lappend plate_lows $plate_low
         lappend highs $high
         if {$case_low eq "" || $low < $case_low} {
             set case_low $low
@@ -127,4 +138,5 @@ puts [format "shortest_cycle_ns = %.3f" [expr {1e9 * $worst}]]
 puts [format "cycle_ratio = %.4f" [expr {$worst / $shorter}]]
 puts [format "node_min_v = %.4f" [tcl::mathfunc::min {*}$lows]]
 puts [format "node_max_over_v = %.4f" [expr {[tcl::mathfunc::max {*}$highs] - $vdda}]]
+puts [format "plate_min_v = %.4f" [tcl::mathfunc::min {*}$plate_lows]]
 puts [format "fine_in_node_min_v = %.4f" [lindex $case_lows 2]]
