@@ -14,8 +14,8 @@ set dir $env(SIGNOFF_DIR)
 
 # re-centre of rcref_ctrl
 set shift 36
-set fine_high 56
-set fine_low 7
+set fine_high 52
+set fine_low 11
 
 # One cycle of n2 a code, after a settling cycle, with the codes of each
 # sweep chained in two runs (doc/dco-bench.rst).

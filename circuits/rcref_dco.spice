@@ -56,8 +56,8 @@ xmn1d d1 m1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 
 * keeps one waveform at every code and corner, so the coarse step counted in
 * fine steps stays a ratio of unit counts (36), and every node capacitor is
 * made of the bank's 2 um unit for the same reason.
-xr1 d1 n1 vss sky130_fd_pr__res_high_po_0p35 l=13.85 $ one segment of the stage 2 resistor
-xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=6 $ with the fine bank's fixed part, four times n2 at mid code
+xr1 d1 n1 vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ one segment of the stage 2 resistor
+xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=18 $ with the fine bank's fixed part, four times n2 at mid code
 xmc1 vss n1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ four times n2's
 xmd1 vdda n1 vdda vdda sky130_fd_pr__pfet_01v8 w=9 l=3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ four times n2's
 cw1 n1 vss 4f $ estimated wire load
@@ -71,11 +71,11 @@ xmp2b b2 a2 vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=
 xmn2b b2 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, fanout of three
 xmp2d d2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ on-resistance about 1% of the stage resistor at ss
 xmn2d d2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance about 1% of the stage resistor at ss
-xr2a d2 r2a vss sky130_fd_pr__res_high_po_0p35 l=13.85 $ four stage 1 resistors
-xr2b r2a r2b vss sky130_fd_pr__res_high_po_0p35 l=13.85 $ four stage 1 resistors
-xr2c r2b r2c vss sky130_fd_pr__res_high_po_0p35 l=13.85 $ four stage 1 resistors
-xr2d r2c n2 vss sky130_fd_pr__res_high_po_0p35 l=13.85 $ four stage 1 resistors
-xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=13 $ sets the frequency at mid code
+xr2a d2 r2a vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
+xr2b r2a r2b vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
+xr2c r2b r2c vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
+xr2d r2c n2 vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
+xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ with the bank, sets the range
 xmc2 vss n2 vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=3 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ tracking, see above
 xmd2 vdda n2 vdda vdda sky130_fd_pr__pfet_01v8 w=2.25 l=3 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ tracking, see above
 cw2 n2 vss 6f $ estimated wire load
@@ -89,11 +89,11 @@ xmp3b b3 a3 vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=
 xmn3b b3 a3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, fanout of three
 xmp3d d3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ on-resistance about 1% of the stage resistor at ss
 xmn3d d3 b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance about 1% of the stage resistor at ss
-xr3a d3 r3a vss sky130_fd_pr__res_high_po_0p35 l=13.85 $ four stage 1 resistors
-xr3b r3a r3b vss sky130_fd_pr__res_high_po_0p35 l=13.85 $ four stage 1 resistors
-xr3c r3b r3c vss sky130_fd_pr__res_high_po_0p35 l=13.85 $ four stage 1 resistors
-xr3d r3c n3 vss sky130_fd_pr__res_high_po_0p35 l=13.85 $ four stage 1 resistors
-xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=13 $ as n2
+xr3a d3 r3a vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
+xr3b r3a r3b vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
+xr3c r3b r3c vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
+xr3d r3c n3 vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
+xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ as n2
 xmc3 vss n3 vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=3 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ as n2
 xmd3 vdda n3 vdda vdda sky130_fd_pr__pfet_01v8 w=2.25 l=3 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ as n2
 cw3 n3 vss 4f $ estimated wire load

@@ -26,8 +26,8 @@ module rcref_ctrl (
     localparam logic signed [15:0] STEP = 16'sd16;
     localparam logic [2:0] WAKE_PERIODS = 3'd4;
     // fine window and the designed coarse-to-fine ratio
-    localparam logic signed [7:0] FINE_HIGH = 8'sd56;
-    localparam logic signed [7:0] FINE_LOW = 8'sd8;
+    localparam logic signed [7:0] FINE_HIGH = 8'sd52;
+    localparam logic signed [7:0] FINE_LOW = 8'sd12;
     localparam logic signed [7:0] FINE_SHIFT = 8'sd36;
     localparam logic signed [7:0] FINE_TOP = 8'sd63;
 

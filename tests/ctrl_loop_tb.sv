@@ -118,8 +118,8 @@ module ctrl_loop_tb;
         end
         check(test_phases == 32'hFFFF_FFFF, $sformatf("test entries at every phase (%h)", test_phases));
 
-        // re-centre upwards: fine passes 56, coarse steps up, fine drops by the shift
-        code_in = {4'd5, 6'd54};
+        // re-centre upwards: fine reaches 52, coarse steps up, fine drops by the shift
+        code_in = {4'd5, 6'd50};
         load = 1'b1;
         periods(1);
         load = 1'b0;
@@ -128,13 +128,13 @@ module ctrl_loop_tb;
         test = 1'b0;
         while (coarse == 4'd5) @(posedge clk);
         @(negedge clk);
-        check(coarse == 4'd6 && fine == 6'(56 - FINE_SHIFT),
-              $sformatf("re-centre up gives 6,%0d (%0d,%0d)", 56 - FINE_SHIFT, coarse, fine));
+        check(coarse == 4'd6 && fine == 6'(52 - FINE_SHIFT),
+              $sformatf("re-centre up gives 6,%0d (%0d,%0d)", 52 - FINE_SHIFT, coarse, fine));
 
-        // and downwards below 8
+        // and downwards below 12
         test = 1'b1;
         periods(1);
-        code_in = {4'd9, 6'd9};
+        code_in = {4'd9, 6'd13};
         load = 1'b1;
         periods(1);
         load = 1'b0;
@@ -143,8 +143,8 @@ module ctrl_loop_tb;
         test = 1'b0;
         while (coarse == 4'd9) @(posedge clk);
         @(negedge clk);
-        check(coarse == 4'd8 && fine == 6'(7 + FINE_SHIFT),
-              $sformatf("re-centre down gives 8,%0d (%0d,%0d)", 7 + FINE_SHIFT, coarse, fine));
+        check(coarse == 4'd8 && fine == 6'(11 + FINE_SHIFT),
+              $sformatf("re-centre down gives 8,%0d (%0d,%0d)", 11 + FINE_SHIFT, coarse, fine));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
