@@ -136,8 +136,20 @@ build/crossed.toml: signoff/rcref.toml signoff/rcref.limits.toml
 	    '[[corner]]' 'name = "ff_rchigh"' 'process = "ff"' 'vdd = 1.98' 'temp = 85' 'res = "high"' 'cap = "high"' 'params = {vddd = 1.98}' ''; \
 	  sed -e '/^include = /d' signoff/rcref.toml; } > $@
 
-crossed: all build/crossed.toml
-	@set -o pipefail; { status=0; for bench in $(CROSSED_BENCHES); do \
+# The DCO's frequency at code 8,32 over the supply range at tt, ss and ff
+# comes from a bench of its own, in a configuration written to build/.
+build/supply.toml: signoff/rcref.toml
+	@mkdir -p build
+	@printf '%s\n' 'include = "signoff/rcref.toml"' '' '[[bench]]' 'name = "dco_supply"' \
+	    'command = "tclsh benches/dco_supply.tcl"' 'cell = ["rcref_dco", "sky130_fd_sc_hd__buf_2"]' 'minutes = 30' \
+	    > $@
+
+crossed: all build/crossed.toml build/supply.toml
+	@set -o pipefail; { status=0; \
+	 for corner in tt ss ff; do \
+	    signoff sim build/supply.toml dco_supply --corner $$corner || status=1; \
+	 done; \
+	 for bench in $(CROSSED_BENCHES); do \
 	    high="--at vdd=1.98"; low="--at vdd=1.62"; \
 	    if grep -qs vddd benches/$$bench.sp benches/$$bench.tcl; then \
 	        high="$$high --at vddd=1.98"; low="$$low --at vddd=1.62"; fi; \

@@ -1,32 +1,20 @@
-* Retimed bank gate. The master follows the code while its node's window
-* is open, and the slave passes it on only once the window shuts, as the
-* node's driver turns at the node's lowest point, so a plate opened there
-* swings between ground and vdda less that low point. Keepers hold each latch
-* while it is shut, because a floating gate of an off switch is lifted by
-* its plate's swing.
-.subckt rcref_dco_gate code open shut pass block q vdda vss
-xmt1n code open m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmt1p code shut m vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmk1a mb m vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmk1b mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmk1c mu mb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmk1d m open mu vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the latch is open
-xmk1e m shut mv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the latch is open
-xmk1f mv mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmt2n m pass q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmt2p m block q vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xmk2a qb q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmk2b qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
-xmk2c qu qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-xmk2d q pass qu vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the latch is open
-xmk2e q block qv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the latch is open
-xmk2f qv qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-* 20 fF sets each latch's edge through its pass gate to about 1 ns, holds q
-* against the plate's swing through the switch overlap (under 3 fF), and
-* keeps each latch's charge above the simulator's charge tolerance, so a
-* long time step cannot land a keeper in its other state
-xch1 m vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
-xch2 q vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
+* retimed bank gate: the code reaches q only while open is high, and a
+* keeper holds q between windows, because a floating gate of an off switch
+* is lifted by its plate's swing
+.subckt rcref_dco_gate code open shut q vdda vss
+xmtn code open q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+xmtp code shut q vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+xmka qb q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
+xmkb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper sense
+xmkc ku qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+xmkd q open ku vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
+xmke q shut kv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper off while the window is open
+xmkf kv qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+* 20 fF sets q's edge through the pass gate to about 1 ns, holds q against
+* the plate's swing through the switch overlap (under 3 fF), and keeps q's
+* charge above the simulator's charge tolerance, so a long time step cannot
+* land the keeper in its other state
+xch q vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
 .ends rcref_dco_gate
 
 .subckt rcref_dco vdda vss en c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 clk
@@ -46,7 +34,7 @@ xmn1a s1 n3 e1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 
 xmn1b e1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, adds little to the stack
 
 * stage 1 driver
-xmp1m m1 s1 vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ standard threshold, off and leaking little while disabled
+xmp1m m1 s1 vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ standard threshold and long, off and leaking little while disabled
 xmn1m m1 s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, fanout of six into the driver
 xmp1d d1 m1 vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ on-resistance about 2% of the stage resistor at ss
 xmn1d d1 m1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ on-resistance about 2% of the stage resistor at ss
@@ -56,50 +44,52 @@ xmn1d d1 m1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 
 * keeps one waveform at every code and corner, so the coarse step counted in
 * fine steps stays a ratio of unit counts (36), and every node capacitor is
 * made of the bank's 2 um unit for the same reason.
-xr1 d1 n1 vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ one segment of the stage 2 resistor
+xr1 d1 n1 vss sky130_fd_pr__res_high_po_0p35 l=11.9 $ one segment of the stage 2 resistor
 xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=18 $ with the fine bank's fixed part, four times n2 at mid code
 xmc1 vss n1 vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ four times n2's
 xmd1 vdda n1 vdda vdda sky130_fd_pr__pfet_01v8 w=9 l=3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ four times n2's
 cw1 n1 vss 4f $ estimated wire load
 
 * stage 2
-xmp2s s2 n1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as stage 1 sense
+xmp2s s2 n1 h2 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as stage 1 sense
+xmp2h h2 en_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ header, off while disabled, because the lvt sense pfet leaks 67 nA at ff
 xmn2s s2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1 sense
 xmp2a a2 s2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the sense
 xmn2a a2 s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the sense
-xmp2b b2 a2 vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ standard threshold, off and leaking little while disabled
+xmp2b b2 a2 vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ standard threshold and long, off and leaking little while disabled
 xmn2b b2 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, fanout of three
-xmp2d d2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ on-resistance about 1% of the stage resistor at ss
-xmn2d d2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance about 1% of the stage resistor at ss
-xr2a d2 r2a vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
-xr2b r2a r2b vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
-xr2c r2b r2c vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
-xr2d r2c n2 vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
+xmp2d d2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ on-resistance about 1.5% of the stage resistor at ss
+xmn2d d2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance about 1.5% of the stage resistor at ss
+xr2a d2 r2a vss sky130_fd_pr__res_high_po_0p35 l=11.9 $ four stage 1 resistors
+xr2b r2a r2b vss sky130_fd_pr__res_high_po_0p35 l=11.9 $ four stage 1 resistors
+xr2c r2b r2c vss sky130_fd_pr__res_high_po_0p35 l=11.9 $ four stage 1 resistors
+xr2d r2c n2 vss sky130_fd_pr__res_high_po_0p35 l=11.9 $ four stage 1 resistors
 xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ with the bank, sets the range
 xmc2 vss n2 vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=3 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ tracking, see above
 xmd2 vdda n2 vdda vdda sky130_fd_pr__pfet_01v8 w=2.25 l=3 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ tracking, see above
 cw2 n2 vss 6f $ estimated wire load
 
 * stage 3
-xmp3s s3 n2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as stage 1 sense
+xmp3s s3 n2 h3 vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as stage 1 sense
+xmp3h h3 en_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ header, off while disabled, because the lvt sense pfet leaks 67 nA at ff
 xmn3s s3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as stage 1 sense
 xmp3a a3 s3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the sense
 xmn3a a3 s3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the sense
-xmp3b b3 a3 vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ standard threshold, off and leaking little while disabled
+xmp3b b3 a3 vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ standard threshold and long, off and leaking little while disabled
 xmn3b b3 a3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, fanout of three
-xmp3d d3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ on-resistance about 1% of the stage resistor at ss
-xmn3d d3 b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance about 1% of the stage resistor at ss
-xr3a d3 r3a vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
-xr3b r3a r3b vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
-xr3c r3b r3c vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
-xr3d r3c n3 vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ four stage 1 resistors
+xmp3d d3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ on-resistance about 1.5% of the stage resistor at ss
+xmn3d d3 b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance about 1.5% of the stage resistor at ss
+xr3a d3 r3a vss sky130_fd_pr__res_high_po_0p35 l=11.9 $ four stage 1 resistors
+xr3b r3a r3b vss sky130_fd_pr__res_high_po_0p35 l=11.9 $ four stage 1 resistors
+xr3c r3b r3c vss sky130_fd_pr__res_high_po_0p35 l=11.9 $ four stage 1 resistors
+xr3d r3c n3 vss sky130_fd_pr__res_high_po_0p35 l=11.9 $ four stage 1 resistors
 xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 $ as n2
 xmc3 vss n3 vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=3 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ as n2
 xmd3 vdda n3 vdda vdda sky130_fd_pr__pfet_01v8 w=2.25 l=3 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ as n2
 cw3 n3 vss 4f $ estimated wire load
 
 * Every bank switch is held closed while disabled, so every plate sits at
-* ground, and the code reaches each node's switches at the end of its first
+* ground, and the code reaches each node's switches in that node's first
 * window after enable. code_en reaches the code gates after the windows
 * have shut, because a window still open as the code changes would pass
 * the new code outside it.
@@ -121,42 +111,38 @@ xcodef3 f3 code_en vss vss vdda vdda gf3 sky130_fd_sc_hd__nand2_1
 xcodef4 f4 code_en vss vss vdda vdda gf4 sky130_fd_sc_hd__nand2_1
 xcodef5 f5 code_en vss vss vdda vdda gf5 sky130_fd_sc_hd__nand2_1
 
-* Windows. Each node's window is open while that node is low and a crossing
-* away from its next edge, and shuts as the node's driver turns. Every
-* window is open while disabled, and so is every pass.
-xopen1 d1 d3 en vss vss vdda vdda open1 sky130_fd_sc_hd__o21ai_1 $ n1: from n2 falling to n3 falling
-xopen2 m1 d2 en vss vss vdda vdda open2 sky130_fd_sc_hd__o21ai_1 $ n2: from n3 falling to n1 rising
-xinvd2 d2 vss vss vdda vdda d2b sky130_fd_sc_hd__inv_1
-xopen3 d2b d3 en vss vss vdda vdda open3 sky130_fd_sc_hd__o21ai_1 $ n3: from n1 rising to n2 rising
+* Windows. Each node's window opens as its driver turns it upwards, at its
+* lowest point, and shuts once it has crossed its sense threshold, so a
+* plate opened there starts level with its node and swings inside the
+* rails, and no switch moves near the node's edge. The code moves just
+* after clk rises, outside every window. Every window is open while
+* disabled.
+xopen1 m1 a2 en vss vss vdda vdda open1 sky130_fd_sc_hd__o21ai_1 $ n1: d1 high and n1 below its threshold
+xopen2 b2 a3 en vss vss vdda vdda open2 sky130_fd_sc_hd__o21ai_1 $ n2: d2 high and n2 below its threshold
+xopen3 b3 m1 en vss vss vdda vdda open3 sky130_fd_sc_hd__o21ai_1 $ n3: d3 high and n3 below its threshold
 xshut1 open1 vss vss vdda vdda shut1 sky130_fd_sc_hd__inv_1
 xshut2 open2 vss vss vdda vdda shut2 sky130_fd_sc_hd__inv_1
 xshut3 open3 vss vss vdda vdda shut3 sky130_fd_sc_hd__inv_1
-xpass1 open1 en vss vss vdda vdda pass1 sky130_fd_sc_hd__nand2_1
-xpass2 open2 en vss vss vdda vdda pass2 sky130_fd_sc_hd__nand2_1
-xpass3 open3 en vss vss vdda vdda pass3 sky130_fd_sc_hd__nand2_1
-xblock1 pass1 vss vss vdda vdda block1 sky130_fd_sc_hd__inv_1
-xblock2 pass2 vss vss vdda vdda block2 sky130_fd_sc_hd__inv_1
-xblock3 pass3 vss vss vdda vdda block3 sky130_fd_sc_hd__inv_1
 
 * retimed gates
-xq1c0 gc0 open1 shut1 pass1 block1 q1c0 vdda vss rcref_dco_gate
-xq1c1 gc1 open1 shut1 pass1 block1 q1c1 vdda vss rcref_dco_gate
-xq1c2 gc2 open1 shut1 pass1 block1 q1c2 vdda vss rcref_dco_gate
-xq1c3 gc3 open1 shut1 pass1 block1 q1c3 vdda vss rcref_dco_gate
-xq2c0 gc0 open2 shut2 pass2 block2 q2c0 vdda vss rcref_dco_gate
-xq2c1 gc1 open2 shut2 pass2 block2 q2c1 vdda vss rcref_dco_gate
-xq2c2 gc2 open2 shut2 pass2 block2 q2c2 vdda vss rcref_dco_gate
-xq2c3 gc3 open2 shut2 pass2 block2 q2c3 vdda vss rcref_dco_gate
-xq3c0 gc0 open3 shut3 pass3 block3 q3c0 vdda vss rcref_dco_gate
-xq3c1 gc1 open3 shut3 pass3 block3 q3c1 vdda vss rcref_dco_gate
-xq3c2 gc2 open3 shut3 pass3 block3 q3c2 vdda vss rcref_dco_gate
-xq3c3 gc3 open3 shut3 pass3 block3 q3c3 vdda vss rcref_dco_gate
-xqf0 gf0 open1 shut1 pass1 block1 qf0 vdda vss rcref_dco_gate
-xqf1 gf1 open1 shut1 pass1 block1 qf1 vdda vss rcref_dco_gate
-xqf2 gf2 open1 shut1 pass1 block1 qf2 vdda vss rcref_dco_gate
-xqf3 gf3 open1 shut1 pass1 block1 qf3 vdda vss rcref_dco_gate
-xqf4 gf4 open1 shut1 pass1 block1 qf4 vdda vss rcref_dco_gate
-xqf5 gf5 open1 shut1 pass1 block1 qf5 vdda vss rcref_dco_gate
+xq1c0 gc0 open1 shut1 q1c0 vdda vss rcref_dco_gate
+xq1c1 gc1 open1 shut1 q1c1 vdda vss rcref_dco_gate
+xq1c2 gc2 open1 shut1 q1c2 vdda vss rcref_dco_gate
+xq1c3 gc3 open1 shut1 q1c3 vdda vss rcref_dco_gate
+xq2c0 gc0 open2 shut2 q2c0 vdda vss rcref_dco_gate
+xq2c1 gc1 open2 shut2 q2c1 vdda vss rcref_dco_gate
+xq2c2 gc2 open2 shut2 q2c2 vdda vss rcref_dco_gate
+xq2c3 gc3 open2 shut2 q2c3 vdda vss rcref_dco_gate
+xq3c0 gc0 open3 shut3 q3c0 vdda vss rcref_dco_gate
+xq3c1 gc1 open3 shut3 q3c1 vdda vss rcref_dco_gate
+xq3c2 gc2 open3 shut3 q3c2 vdda vss rcref_dco_gate
+xq3c3 gc3 open3 shut3 q3c3 vdda vss rcref_dco_gate
+xqf0 gf0 open1 shut1 qf0 vdda vss rcref_dco_gate
+xqf1 gf1 open1 shut1 qf1 vdda vss rcref_dco_gate
+xqf2 gf2 open1 shut1 qf2 vdda vss rcref_dco_gate
+xqf3 gf3 open1 shut1 qf3 vdda vss rcref_dco_gate
+xqf4 gf4 open1 shut1 qf4 vdda vss rcref_dco_gate
+xqf5 gf5 open1 shut1 qf5 vdda vss rcref_dco_gate
 
 * coarse bank on n1
 xcc10 n1 bc10 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 $ copies of the 2 um unit, exactly binary

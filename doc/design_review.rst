@@ -8,7 +8,10 @@ budgets were recomputed, and each fault is listed with its failing case. A
 second reading of the plan added the cases R2-1 to R2-4. The first cut was
 then read block by block against the specification and rerun in part (the
 null at every corner and its mismatch samples, production test at tt, and a
-scratch copy with a booster offset), which added R3-1 to R3-8. Each row
+scratch copy with a booster offset), which added R3-1 to R3-8. A reading
+of the design with the integrator drawn added R4-1 to R4-4, and the
+rebuilt DCO was read again by a reader who had no part in it, which added
+R4-5 to R4-8. Each row
 gives the failing case, its severity, the fix, and the test or run that
 covers it. Rows whose part is not built yet say so, and the part stands in
 signoff/pending.
@@ -53,9 +56,9 @@ signoff/pending.
    * - DR-3
      - The 10-bit code drops about 2.4% at every coarse boundary.
      - medium
-     - Coarse and fine are separate fields in rcref_ctrl. Fine above 55
-       steps coarse up and fine down by 36, fine below 8 the reverse, and
-       the code clamps at both ends.
+     - Coarse and fine are separate fields in rcref_ctrl. Fine at 52 or
+       above steps coarse up and fine down by 36, fine below 12 the
+       reverse, and the code clamps at both ends.
      - The dco bench prints f(c, 63)/f(c + 1, 0) for every coarse code.
        The model run at fine 62 waits for the model.
    * - DR-4
@@ -236,3 +239,82 @@ signoff/pending.
        (rcref::test_offset_pct).
      - tests/measure.test (known answer, both edges, wrong sign both ways,
        a clamped search, garbled input), and prodtest at every corner.
+   * - R4-1
+     - The ring ran at 0.876 and 1.078 times 32 times the null at ss and ff
+       (1.003 at tt), because the MIM units' edge and its inverters' delay
+       did not follow the bridge. A die trimmed to 16 MHz at 27 C at ss
+       asks 16.47 MHz at -40 C, above the top code (15.20 MHz), so the code
+       clamps and the clock runs about 8% slow.
+     - high
+     - lvt sense and driver chains, drivers at 1% of the stage resistor, MOS
+       capacitors on each node that lose capacitance where the inverters
+       slow down, and stage 1 scaled by four
+       (failures/dco-tracking.rst).
+     - The dco bench runs the null's .ac at its corner and at 27 C and
+       prints tracking_pct and range_margin_steps (row dco_range_margin, at
+       least 1 coarse step, met at tt, ss and ff). ``make crossed`` records
+       both at the four crossings and the supply sensitivity at tt, ss and
+       ff (crossed-corners.rst).
+   * - R4-2
+     - The fine bank's switched-out plates were precharged to vdda while
+       disabled, so switching every fine unit in at n1's first window
+       pulled n1 to -0.61 V at ff, 2.6 V across the stage 2 sense's gate.
+     - high
+     - Every bank switch is held closed while disabled, and the code
+       reaches each node's switches as that node's first window after
+       enable shuts, with the node low. The precharge is gone
+       (failures/dco-fine-kick.rst).
+     - dco_glitch switches every fine unit in as the first change after
+       enable and watches n1, n2 and n3 in every run (rows dco_node_min and
+       dco_node_max, 0.3 V beyond the rails, met at tt, ss and ff).
+   * - R4-3
+     - signoff starts a configuration's runs in row order, and the
+       production test and null came first, so the DCO and wake runs began
+       about 20 minutes into CI and set its end.
+     - medium
+     - The locked rows are ordered longest bench first, and make signoff
+       runs both configurations at once.
+     - .ci/run prints its wall time, its CPU total and that total over the
+       null bench's tt transient at 0.98 (ci-time.rst).
+   * - R4-4
+     - The driver, bridge_ac and latch benches ran in no row, so their
+       figures (drv to chin skew, the bridge's own null, the latch's
+       resolution) could break unseen.
+     - medium
+     - The driver's skew and output resistance and the latch's resolution
+       time have rows of the project's own with the plan's limits, each
+       deck watches its nets against the rails, and the bridge's own null
+       is printed by the null bench, whose bridge_ac deck is removed.
+     - Rows driver_skew, driver_rout, latch_resolve and the node-voltage
+       rows of both decks, at every corner.
+   * - R4-5
+     - With lvt pull-ups in the ring's chains that are off while disabled,
+       the DCO alone drew 2.85 uA disabled at ff, 1.98 V and 85 C, against
+       1 uA for the whole macro.
+     - high
+     - Those pull-ups are standard threshold. The DCO alone then drew
+       0.21 uA in the same check.
+     - disabled_current at ff on the whole circuit.
+   * - R4-6
+     - A switch that opens as its window opens leaves its plate floating
+       with the node at 0.4 to 0.6 V, so the plate later falls to -0.33 V
+       and forward-biases the switch's drain.
+     - medium
+     - Each bank gate is a master latch open during the window and a slave
+       open outside it, so a switch moves as the window shuts, at the
+       node's lowest point.
+     - dco_glitch watches every switched plate (row dco_plate_min, at
+       least -0.3 V). It read -0.11 to -0.12 V at tt, ss and ff.
+   * - R4-7
+     - The code gates and the fine bank's plate capacitors shared the
+       instance names xgf0 to xgf5.
+     - low
+     - The code gates are xcodec and xcodef, the plate capacitors xcg.
+     - Netlist as written.
+   * - R4-8
+     - The rebuilt DCO draws 59.5 uA at tt at code 8,32 against the plan's
+       50 uA.
+     - low
+     - The budget is carried by the enabled_current row, whose limit
+       (180 uA with the routed logic) still holds the analog total.
+     - enabled_current at tt prints the analog total.

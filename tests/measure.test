@@ -501,4 +501,15 @@ test window-mean-garbled {a row without two fields or time running back fails} -
         [catch {rcref::window_mean {{0 0} {5 5} {4 4} {10 10}} 1 9}]
 } -result {1 1}
 
+test supply-known {5% over 0.36 V is 13.9% a volt, and a fall is negative} -body {
+    list [format %.3f [rcref::supply_pct_per_v 1.62 10e6 1.98 10.5e6]] \
+        [format %.3f [rcref::supply_pct_per_v 1.62 10.5e6 1.98 10e6]]
+} -result {13.889 -13.228}
+
+test supply-bad {swapped supplies, a zero frequency or a word fail} -body {
+    list [catch {rcref::supply_pct_per_v 1.98 10e6 1.62 10.5e6}] \
+        [catch {rcref::supply_pct_per_v 1.62 0 1.98 10e6}] \
+        [catch {rcref::supply_pct_per_v 1.62 x 1.98 10e6}]
+} -result {1 1 1}
+
 cleanupTests

@@ -4,7 +4,7 @@ namespace eval rcref {
     namespace export read_columns harmonic_sum square_null zero_crossing \
         bit_mean period_error_pct worst_abs figure test_offset_pct \
         bank_code wake_code_shift crossings shortest_cycle \
-        mean_period recentre_jump_pct chain_windows window_mean \
+        mean_period recentre_jump_pct chain_windows window_mean supply_pct_per_v \
         phase_sum reference_sum reference_null lock_points range_margin_steps \
         node_extremes poly_resistance_ratio
 }
@@ -598,4 +598,21 @@ proc rcref::poly_resistance_ratio {temp {reference 27}} {
     set hot [expr {$temp - 30.0}]
     set cold [expr {$reference - 30.0}]
     return [expr {(1 + $tc1 * $hot + $tc2 * $hot * $hot) / (1 + $tc1 * $cold + $tc2 * $cold * $cold)}]
+}
+
+# Change of a frequency from supply v_low to v_high, in percent of the
+# frequency at v_low, per volt
+proc rcref::supply_pct_per_v {v_low f_low v_high f_high} {
+    foreach value [list $v_low $f_low $v_high $f_high] {
+        if {![string is double -strict $value]} {
+            error "not a number: $value"
+        }
+    }
+    if {!($v_high > $v_low)} {
+        error "supplies out of order: $v_low and $v_high"
+    }
+    if {!($f_low > 0) || !($f_high > 0)} {
+        error "not a frequency: $f_low or $f_high"
+    }
+    return [expr {100.0 * ($f_high / $f_low - 1.0) / ($v_high - $v_low)}]
 }
