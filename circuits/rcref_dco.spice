@@ -17,6 +17,14 @@ xmkf kv qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xch q vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF hold, see above
 .ends rcref_dco_gate
 
+* code sample: a pass gate onto 20 fF
+.subckt rcref_dco_sample code open shut q vdda vss
+xmtn code open q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+xmtp code shut q vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+xch q vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, holds the bit for half a period
+.ends rcref_dco_sample
+
+
 .subckt rcref_dco vdda vss en c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 clk
 
 * The ring's period is the RC time of each node to the next sense threshold
@@ -99,17 +107,35 @@ xche en_b vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 1 ns after the wind
 xmpe2 code_en en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmne2 code_en en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
+* The code is sampled while m1 is high, when every window is shut, so the
+* code that a window passes never changes while it is open, and a switch
+* always moves as its node turns upwards. The sample is open while
+* disabled. Each sampled bit is held on 20 fF for at most half a period.
+xsampleb m1 vss vss vdda vdda m1b sky130_fd_sc_hd__inv_1
+xsample m1b en vss vss vdda vdda sample sky130_fd_sc_hd__nand2_1
+xsampled sample vss vss vdda vdda sample_b sky130_fd_sc_hd__inv_1
+xsc0 c0 sample sample_b cs0 vdda vss rcref_dco_sample
+xsc1 c1 sample sample_b cs1 vdda vss rcref_dco_sample
+xsc2 c2 sample sample_b cs2 vdda vss rcref_dco_sample
+xsc3 c3 sample sample_b cs3 vdda vss rcref_dco_sample
+xsf0 f0 sample sample_b fs0 vdda vss rcref_dco_sample
+xsf1 f1 sample sample_b fs1 vdda vss rcref_dco_sample
+xsf2 f2 sample sample_b fs2 vdda vss rcref_dco_sample
+xsf3 f3 sample sample_b fs3 vdda vss rcref_dco_sample
+xsf4 f4 sample sample_b fs4 vdda vss rcref_dco_sample
+xsf5 f5 sample sample_b fs5 vdda vss rcref_dco_sample
+
 * code gates, high (switch closed) while disabled
-xcodec0 c0 code_en vss vss vdda vdda gc0 sky130_fd_sc_hd__nand2_1
-xcodec1 c1 code_en vss vss vdda vdda gc1 sky130_fd_sc_hd__nand2_1
-xcodec2 c2 code_en vss vss vdda vdda gc2 sky130_fd_sc_hd__nand2_1
-xcodec3 c3 code_en vss vss vdda vdda gc3 sky130_fd_sc_hd__nand2_1
-xcodef0 f0 code_en vss vss vdda vdda gf0 sky130_fd_sc_hd__nand2_1
-xcodef1 f1 code_en vss vss vdda vdda gf1 sky130_fd_sc_hd__nand2_1
-xcodef2 f2 code_en vss vss vdda vdda gf2 sky130_fd_sc_hd__nand2_1
-xcodef3 f3 code_en vss vss vdda vdda gf3 sky130_fd_sc_hd__nand2_1
-xcodef4 f4 code_en vss vss vdda vdda gf4 sky130_fd_sc_hd__nand2_1
-xcodef5 f5 code_en vss vss vdda vdda gf5 sky130_fd_sc_hd__nand2_1
+xcodec0 cs0 code_en vss vss vdda vdda gc0 sky130_fd_sc_hd__nand2_1
+xcodec1 cs1 code_en vss vss vdda vdda gc1 sky130_fd_sc_hd__nand2_1
+xcodec2 cs2 code_en vss vss vdda vdda gc2 sky130_fd_sc_hd__nand2_1
+xcodec3 cs3 code_en vss vss vdda vdda gc3 sky130_fd_sc_hd__nand2_1
+xcodef0 fs0 code_en vss vss vdda vdda gf0 sky130_fd_sc_hd__nand2_1
+xcodef1 fs1 code_en vss vss vdda vdda gf1 sky130_fd_sc_hd__nand2_1
+xcodef2 fs2 code_en vss vss vdda vdda gf2 sky130_fd_sc_hd__nand2_1
+xcodef3 fs3 code_en vss vss vdda vdda gf3 sky130_fd_sc_hd__nand2_1
+xcodef4 fs4 code_en vss vss vdda vdda gf4 sky130_fd_sc_hd__nand2_1
+xcodef5 fs5 code_en vss vss vdda vdda gf5 sky130_fd_sc_hd__nand2_1
 
 * Windows. Each node's window opens as its driver turns it upwards, at its
 * lowest point, and shuts once it has crossed its sense threshold, so a

@@ -13,7 +13,7 @@ The first cycle of n2 after a change blends the two codes, because each node tak
    * - Ends
      - c,0 and c,63 for c = 0 to 15
    * - Re-centre
-     - c,56 and c + 1,20 for c = 0 to 14, c,7 and c - 1,43 for c = 1 to 15
+     - c,52 and c + 1,16 for c = 0 to 14, c,11 and c - 1,47 for c = 1 to 15
    * - Midscale
      - 8,32
    * - Fine sweep
@@ -119,7 +119,7 @@ The window ratios at 27 C equal those at the corner to four digits. At ss the tr
 Ring nodes in dco_glitch
 ------------------------
 
-The dco_glitch bench saves n1, n2 and n3 in every run, from the disabled state through enable and the code change. node_min_v is the lowest voltage on any of them over every run, and node_max_over_v the highest less vdda. A third change, from 7,63 to 7,0 at the same twelve phases, switches in every fine unit at once as the first change after enable, while the switched-out plates still hold their precharge to vdda. fine_in_node_min_v is the lowest node voltage of that change alone, and cycle_ratio counts its cycles against the same settled period. The 36 changes are dealt alternately to two processes.
+The dco_glitch bench saves n1, n2 and n3 in every run, from the disabled state through enable and the code change. node_min_v is the lowest voltage on any of them over every run, and node_max_over_v the highest less vdda. A third change, from 7,63 to 7,0 at the same twelve phases, switches in every fine unit at once as the first change after enable. Every run also saves the switched plate of every bank capacitor, and plate_min_v is the lowest voltage on any of them. fine_in_node_min_v is the lowest node voltage of that change alone, and cycle_ratio counts its cycles against the same settled period. The 36 changes are dealt alternately to two processes.
 
 .. list-table::
    :header-rows: 1

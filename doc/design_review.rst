@@ -292,19 +292,23 @@ signoff/pending.
        the DCO alone drew 2.85 uA disabled at ff, 1.98 V and 85 C, against
        1 uA for the whole macro.
      - high
-     - Those pull-ups are standard threshold. The DCO alone then drew
-       0.21 uA in the same check.
+     - Those pull-ups are standard threshold at L = 0.35 um, and the lvt
+       sense pfets of stages 2 and 3 sit under headers that en turns off.
+       The DCO alone then draws 74 nA in the same check, against 554 nA with
+       standard pull-ups at L = 0.15 um and no headers.
      - disabled_current at ff on the whole circuit.
    * - R4-6
-     - A switch that opens as its window opens leaves its plate floating
+     - A switch that moves as its window opens leaves its plate floating
        with the node at 0.4 to 0.6 V, so the plate later falls to -0.33 V
        and forward-biases the switch's drain.
      - medium
-     - Each bank gate is a master latch open during the window and a slave
-       open outside it, so a switch moves as the window shuts, at the
-       node's lowest point.
+     - Each node's window opens as its driver turns it upwards, at its
+       lowest point, and shuts once it has crossed its sense threshold. A
+       master and slave latch on each bank gate did the same, but doubled
+       the dco bench's CPU time (22 against 12 CPU-minutes at tt), and was
+       not kept.
      - dco_glitch watches every switched plate (row dco_plate_min, at
-       least -0.3 V). It read -0.11 to -0.12 V at tt, ss and ff.
+       least -0.3 V).
    * - R4-7
      - The code gates and the fine bank's plate capacitors shared the
        instance names xgf0 to xgf5.
@@ -312,8 +316,8 @@ signoff/pending.
      - The code gates are xcodec and xcodef, the plate capacitors xcg.
      - Netlist as written.
    * - R4-8
-     - The rebuilt DCO draws 59.5 uA at tt at code 8,32 against the plan's
-       50 uA.
+     - The rebuilt DCO draws about 58 uA at tt at code 8,32 against the
+       plan's 50 uA.
      - low
      - The budget is carried by the enabled_current row, whose limit
        (180 uA with the routed logic) still holds the analog total.

@@ -34,7 +34,7 @@ after Accelerated Aging" (sections II.A and II.C).
 | rcref_bridge | circuits/rcref_bridge.spice | Two Wien bridges, one a side, and their 1/16 attenuators |
 | rcref_integrator | circuits/rcref_integrator.spice, layout/rcref_integrator.tcl | Telescopic OTA with resistive degeneration, four folded-cascode gain boosters, triode CMFB, input chopper at the pair's gates and output chopper between the boosted cascodes and Cint = 8 pF a side, reset. Drawn in Magic from the PDK's device generators (doc/layout.rst) |
 | rcref_latch | circuits/rcref_latch.spice | StrongARM comparator and SR latch |
-| rcref_dco | circuits/rcref_dco.spice | Three-stage RC-loaded inverter ring with stage 1 scaled from stage 2 by three, 4-bit coarse and 6-bit fine banks of identical MIM units on the ring nodes (a coarse step is 36 fine steps), whose gates take a new code only while their node is low |
+| rcref_dco | circuits/rcref_dco.spice | Three-stage RC-loaded inverter ring with lvt sense and driver chains, MOS capacitors that hold it on the bridge over process and supply, stage 1 scaled from stage 2 by four, 4-bit coarse and 6-bit fine banks of identical MIM units on the ring nodes (a coarse step is 36 fine steps) held closed while disabled, whose gates take a new code only in a window that opens as their node turns upwards |
 | rcref_analog | circuits/rcref_analog.spice | The cells above joined as on the macro, included by the whole-circuit benches |
 | rcref_ctrl | rtl/rcref_ctrl.sv | Counter and timing, run and wake, test mode, decision register, loop integrator |
 
