@@ -126,7 +126,7 @@ wake-closed-loop: all
 # Crossed corners outside CI: each block's shortest bench at ss with 1.98 V,
 # ff with 1.62 V, and the passives against the transistors from a copy of
 # the configuration in build/ with two corners of its own. The null runs last.
-CROSSED_BENCHES ?= bias driver ota_gain boosters cmfb latch dco null
+CROSSED_BENCHES ?= bias driver ota_gain boosters cmfb latch dco dco_glitch null
 
 build/crossed.toml: signoff/rcref.toml signoff/rcref.limits.toml
 	@mkdir -p build

@@ -303,10 +303,11 @@ signoff/pending.
        and forward-biases the switch's drain.
      - medium
      - Each node's window opens as its driver turns it upwards, at its
-       lowest point, and shuts once it has crossed its sense threshold. A
-       master and slave latch on each bank gate did the same, but doubled
-       the dco bench's CPU time (22 against 12 CPU-minutes at tt), and was
-       not kept.
+       lowest point, and shuts once it has crossed its sense threshold, and
+       the code is sampled while every window is shut, so a window never
+       passes a code change. A master and slave latch on each bank gate did
+       the same, but doubled the dco bench's CPU time (22 against 12
+       CPU-minutes at tt), and was not kept.
      - dco_glitch watches every switched plate (row dco_plate_min, at
        least -0.3 V).
    * - R4-7

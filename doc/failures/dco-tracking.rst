@@ -80,10 +80,13 @@ was left of the inverters was mostly the supply.
 Fix
 ---
 
-- Each sense inverter is lvt at 0.5 um, and drives a short chain (one lvt
+- Each sense inverter is lvt at 0.5 um, and drives a short chain (one
   inverter in stage 1, two in stages 2 and 3) into a standard-threshold
-  driver of about 1% of its stage resistor. The pull-ups that are off while
-  disabled are standard threshold, because lvt there leaked 2.65 uA at ff.
+  driver of 1.5% to 2% of its stage resistor. The chains' pull-ups that
+  are off while disabled are standard threshold at 0.35 um, and the lvt
+  sense pfets of stages 2 and 3 sit under headers that en turns off,
+  because lvt pull-ups there leaked 2.65 uA at ff and standard ones at
+  0.15 um 0.55 uA.
 - Each node carries an nfet to vss and a pfet to vdda, L = 3 um, as
   capacitors. Their inversion capacitance falls where the inverters slow
   down (a high threshold, a low supply, the cold), so they hold the ring on
