@@ -144,19 +144,25 @@ build/supply.toml: signoff/rcref.toml
 	    'command = "tclsh benches/dco_supply.tcl"' 'cell = ["rcref_dco", "sky130_fd_sc_hd__buf_2"]' 'minutes = 30' \
 	    > $@
 
+# Each run's whole log is kept in build/crossed/, because signoff sim empties
+# its folder at the next run of the same bench and prints only the first
+# figures.
 crossed: all build/crossed.toml build/supply.toml
+	@rm -rf build/crossed && mkdir -p build/crossed
 	@set -o pipefail; { status=0; \
+	 keep() { for log in build/signoff/$$1.sim.$$2/spec/$$2/*/command.log build/signoff/$$1.sim.$$2/spec/$$2/*/run.log; do \
+	     [ -f $$log ] && cp $$log build/crossed/$$2.$$(basename $$(dirname $$log)).log; done; true; }; \
 	 for corner in tt ss ff; do \
-	    signoff sim build/supply.toml dco_supply --corner $$corner || status=1; \
+	    signoff sim build/supply.toml dco_supply --corner $$corner || status=1; keep supply dco_supply; \
 	 done; \
 	 for bench in $(CROSSED_BENCHES); do \
 	    high="--at vdd=1.98"; low="--at vdd=1.62"; \
 	    if grep -qs vddd benches/$$bench.sp benches/$$bench.tcl; then \
 	        high="$$high --at vddd=1.98"; low="$$low --at vddd=1.62"; fi; \
-	    signoff sim signoff/rcref.toml $$bench --corner ss $$high || status=1; \
-	    signoff sim signoff/rcref.toml $$bench --corner ff $$low || status=1; \
-	    signoff sim build/crossed.toml $$bench --corner ss_rclow || status=1; \
-	    signoff sim build/crossed.toml $$bench --corner ff_rchigh || status=1; \
+	    signoff sim signoff/rcref.toml $$bench --corner ss $$high || status=1; keep rcref $$bench; \
+	    signoff sim signoff/rcref.toml $$bench --corner ff $$low || status=1; keep rcref $$bench; \
+	    signoff sim build/crossed.toml $$bench --corner ss_rclow || status=1; keep crossed $$bench; \
+	    signoff sim build/crossed.toml $$bench --corner ff_rchigh || status=1; keep crossed $$bench; \
 	 done; exit $$status; } 2>&1 | tee build/crossed.log
 
 # CPU time of a short whole-circuit transient under several simulator

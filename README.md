@@ -149,7 +149,7 @@ Records outside CI, with their figures in doc/:
 
 ```
 make wake-closed-loop   # closed-loop wake at tt, ss and ff (doc/wake-closed-loop.rst)
-make crossed            # each block's shortest bench at crossed corners (doc/crossed-corners.rst)
+make crossed            # each block's shortest bench at crossed corners, the DCO's supply sensitivity (doc/crossed-corners.rst)
 make profile            # CPU time of a short whole-circuit run under several settings (doc/ci-time.rst)
 make dr1                # null with 30 fF behind the input chopper at tt and ss (doc/failures/dr1-chopper-capacitance.rst)
 make offsets            # null with one known offset at a time (doc/null-error-paths.rst)
