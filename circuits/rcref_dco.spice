@@ -24,13 +24,12 @@ xmtp code shut q vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xch q vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF, holds the bit for half a period
 .ends rcref_dco_sample
 
-
 .subckt rcref_dco vdda vss en c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 clk
 
 * The ring's period is the RC time of each node to the next sense threshold
-* plus the inverters' own delay. Because a node never settles within a
-* period, each picosecond of inverter delay costs about 2.3 ps in every
-* node's swing, so the chains are short and mostly lvt. The MOS capacitors
+* plus the inverters' own delay. Because no node settles within a period,
+* inverter delay lengthens the period about 2.3 times as much as it would
+* with full swings, so the chains are short and mostly lvt. The MOS capacitors
 * on each node lose capacitance where the inverters slow down (high
 * threshold, low supply) and hold the ring on the bridge over process,
 * temperature and supply (doc/failures/dco-tracking.rst).

@@ -114,46 +114,29 @@ Results
      - tt
      - ss
      - ff
-     - ss_rclow
-     - ff_rchigh
-   * - Frequency over 32 times the null, code 8,32 (scratch)
-     - 1.035
-     - 1.012
-     - 1.022
-     - 0.989
-     - 1.033
-   * - tracking_pct (dco bench)
-     - 3.503
-     - 1.213
-     - 2.149
-     - see crossed-corners.rst
-     - see crossed-corners.rst
-   * - range_margin_steps (dco bench)
-     - 3.164
-     - 1.531
-     - 3.272
-     - see crossed-corners.rst
-     - see crossed-corners.rst
-   * - Range, fastest over slowest code (dco bench)
-     - 1.544
-     - 1.595
-     - 1.487
-     -
-     -
-   * - Supply sensitivity at code 8,32, 1.62 to 1.98 V (% a volt, scratch)
-     - 5.5
-     - 11.0
-     - 2.6
-     -
-     -
-   * - Supply current at code 8,32 (uA, dco bench)
-     - 59.5
+   * - tracking_pct
+     - 3.106
+     - 0.831
+     - 1.856
+   * - range_margin_steps
+     - 3.204
+     - 1.299
+     - 3.266
+   * - Range, fastest over slowest code
+     - 1.530
+     - 1.579
+     - 1.474
+   * - Supply sensitivity at code 8,32, 1.62 to 1.98 V (% a volt)
+     - 8.0
+     - 12.9
+     - 5.8
+   * - Supply current at code 8,32 (uA)
+     - 58.6
      - 39.9
-     - 98.2
-     -
-     -
+     - 93.8
 
-The dco bench figures come from ``signoff sim signoff/rcref.toml dco
---corner CORNER`` at the commit that set the node capacitors for the fine
-bank's linearity. The supply current is 23 uA above the earlier ring's at
-tt, mostly the MOS capacitors' charge and the larger drivers.
+The figures come from ``signoff sim signoff/rcref.toml dco --corner
+CORNER`` at commit b364123, and the supply sensitivity from the dco_supply
+bench of ``make crossed`` on the same DCO. The crossed corners are in
+crossed-corners.rst. The supply current is 22 uA above the earlier ring's
+at tt, mostly the MOS capacitors' charge and the larger drivers.
