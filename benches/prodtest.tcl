@@ -13,15 +13,21 @@ set reached {}
 puts "null_khz = [expr {$null / 1e3}]"
 
 # Timeline in us: reset, test and enable, a load at 0.6 us, then the
-# integrator reset period, one decision that still holds the reset, and
-# the eight counted decisions. The first strobe comes near 0.55 us and the
-# last one needed ten periods later, so the run ends 0.45 us and a fifth
-# of a period after it.
+# integrator reset period, one decision that still holds the reset, one
+# decision fixed by the reset, and the eight counted decisions. The first
+# period after the reset integrates one reference's charge from zero, the
+# reference that the decision on the reset integrator chose. Inside the
+# density window (0.785 to 1.288 times the null) PHI0's charge is negative
+# and PHI1's positive at every frequency, so that decision is set by the
+# reference and tells nothing of the frequency
+# (failures/prodtest-low-code.rst). The
+# first strobe comes near 0.55 us and the last one needed eleven periods
+# later, so the run ends 0.45 us and a fifth of a period after it.
 # both runs at once
 set jobs {}
 foreach label {high low} code $codes target $targets {
     set period_us [expr {32e6 / $target}]
-    set stop [expr {1.0 + 10.2 * $period_us}]
+    set stop [expr {1.0 + 11.2 * $period_us}]
     set pins [dict create \
         rst_n {0 0 0.1 1} \
         test {0 0 0.1 1} \
@@ -65,13 +71,13 @@ foreach label {high low} code $codes {
     }
     set strobes [rcref::rising_edges $strobe_rows $level]
     set bits [rcref::strobed_bits $after $level]
-    if {[llength $bits] < 9} {
+    if {[llength $bits] < 10} {
         error "only [llength $bits] decisions after the reset in the $label run"
     }
-    set counted [lrange $bits 1 8]
+    set counted [lrange $bits 2 9]
 
     # DCO frequency from the strobe spacing, 32 cycles apart
-    set span [expr {[lindex $strobes 8] - [lindex $strobes 0]}]
+    set span [expr {[lindex $strobes 9] - [lindex $strobes 1]}]
     set frequency [expr {32 * 8 / $span}]
     puts "mean_$label = [rcref::bit_mean $counted]"
     puts "offset_${label}_pct = [expr {100.0 * ($frequency / (32 * $null) - 1)}]"

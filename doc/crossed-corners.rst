@@ -39,9 +39,14 @@ The first two are ``signoff sim signoff/rcref.toml BENCH --corner ss --at
 vdd=1.98`` and ``--corner ff --at vdd=1.62`` (with vddd at the same value
 where the bench uses it). The last two come from build/crossed.toml, a
 copy of the configuration with these two corners and no locked limits,
-which the target writes at make time. Figures below are from ``make
-crossed CROSSED_BENCHES="bias driver bridge_ac ota_gain boosters cmfb
-latch"``, run once. Limits are those of the rows where a row exists.
+which the target writes at make time. The bias, bridge and integrator
+figures below are from ``make crossed CROSSED_BENCHES="bias driver
+bridge_ac ota_gain boosters cmfb latch"``, run once on an earlier design.
+The driver, latch, DCO and dco_glitch figures are from ``make crossed
+CROSSED_BENCHES="driver latch dco dco_glitch"`` at commit 0f27e15, run
+once, which also ran the ring's supply sensitivity at tt, ss and ff. Each
+run's whole log is in build/crossed/. Limits are those of the rows where a
+row exists.
 
 Bias
 ----
@@ -101,26 +106,36 @@ Driver
      - ff 1.62 V
      - ss_rclow
      - ff_rchigh
-   * - Output resistance (ohm, under 150)
+   * - Output resistance (ohm, at most 150)
      - 60.7
      - 78.1
      - 83.6
      - 70.0
-   * - Skew (ns)
-     - 0.045
-     - 0.036
-     - 0.053
+   * - Skew to the chopper clocks (ns, at most 0.3)
+     - 0.037
+     - 0.029
+     - 0.043
+     - 0.034
+   * - Lowest voltage on outputs and output-stage gates (V, at least -0.3)
+     - -0.022
+     - -0.041
+     - -0.090
+     - -0.017
+   * - Highest voltage above vdda there (V, at most 0.3)
+     - 0.046
+     - 0.027
+     - 0.113
      - 0.038
    * - Supply current (uA)
-     - 15.2
-     - 12.8
-     - 12.4
+     - 15.1
+     - 12.7
+     - 12.3
      - 16.2
 
-The driver deck then loaded each chopper clock with 30 fF. It now loads
-them with the gates of the integrator's chopper switches, which moved the
-skew at tt from 0.035 to 0.033 ns (``signoff sim signoff/rcref.toml
-driver --corner tt``).
+Every driver row is met at every crossing. The output resistance and
+supply current are as in the earlier run of the same crossings (60.7, 78.1,
+83.6 and 70.0 ohm); the skew moved by up to 0.01 ns since the deck loads
+the chopper clocks with the integrator's switch gates.
 
 Bridge
 ------
@@ -197,7 +212,7 @@ Latch
      - ff 1.62 V
      - ss_rclow
      - ff_rchigh
-   * - Resolution time (ns)
+   * - Resolution of 1 mV (ns, at most 20)
      - 1.81
      - 0.76
      - 2.17
@@ -207,15 +222,36 @@ Latch
      - yes
      - yes
      - yes
+   * - Kickback (uV)
+     - 47.5
+     - 46.5
+     - 27.8
+     - 66.4
+   * - Lowest voltage on any net (V, at least -0.3)
+     - -0.175
+     - -0.104
+     - -0.207
+     - -0.107
+   * - Highest voltage above vdda on any net (V, at most 0.3)
+     - 0.225
+     - 0.240
+     - 0.184
+     - 0.260
+
+Every latch row is met at every crossing; the highest overshoot, 0.26 V
+at ff_rchigh, leaves 0.04 V.
 
 DCO
 ---
 
-The dco bench was run once at each crossing on the present DCO (banks of
-identical units, 17.4 um ring resistor segments), by the commands above
-with ``dco`` as the bench, four at once. The last row is 0.9 to 1.1 times
-32 times the computed null of the null table below, the range that the
-production test and the loop need.
+The dco bench and the dco_glitch bench on the present DCO (stage 1 scaled
+by four, code sampled while every window is shut), each run once at each
+crossing. Tracking is f(8,32) over 32 times the computed null, less 1.
+The lock points are 0.9 and 1.1 times 32 times the computed null and,
+where 16 MHz lies inside the trim's density window at 27 C, 16 MHz carried
+to the crossing's temperature by the null's own drift; the range margin
+is the least distance from the range's ends to those points, in coarse
+steps.
 
 .. list-table::
    :header-rows: 1
@@ -226,47 +262,92 @@ production test and the loop need.
      - ss_rclow
      - ff_rchigh
    * - Fine span in coarse steps (at least 1.5)
-     - 1.7698
-     - 1.7843
-     - 1.7925
-     - 1.7552
+     - 1.7321
+     - 1.7550
+     - 1.7540
+     - 1.7330
    * - Largest fine step (%, at most 0.15)
-     - 0.1267
-     - 0.1181
-     - 0.1044
-     - 0.1241
+     - 0.1085
+     - 0.0922
+     - 0.0939
+     - 0.1082
    * - Re-centre jump (%, at most 0.2)
-     - 0.1442
-     - 0.0700
-     - 0.0543
-     - 0.1725
+     - 0.1426
+     - 0.0663
+     - 0.0660
+     - 0.1269
+   * - Range margin (coarse steps, at least 1)
+     - 2.536
+     - 3.604
+     - 2.769
+     - 1.761
+   * - Tracking (%, aim within ±4)
+     - +5.455
+     - -0.196
+     - -2.686
+     - +4.083
    * - Range (MHz)
-     - 10.68 to 17.62
-     - 16.78 to 26.62
-     - 16.19 to 25.13
-     - 10.06 to 16.84
-   * - Needed (MHz)
-     - 12.06 to 14.75
-     - 18.80 to 22.98
-     - 20.31 to 24.82
-     - 11.16 to 13.65
-   * - Supply current at mid code (uA)
-     - 36.6
-     - 36.5
-     - 32.9
-     - 43.0
+     - 11.42 to 18.02
+     - 17.31 to 25.60
+     - 18.26 to 26.93
+     - 10.41 to 16.48
+   * - Lock points (MHz)
+     - 12.07, 14.75, 16.47
+     - 18.80, 22.98
+     - 20.31, 24.82
+     - 11.16, 13.65, 15.49
+   * - Trimmable to 16 MHz at 27 C
+     - yes
+     - no (nearest 16.94)
+     - no (nearest 17.22)
+     - yes
+   * - Supply current at code 8,32 (uA)
+     - 56.7
+     - 63.3
+     - 51.5
+     - 79.4
+   * - Shortest cycle over a code change, against settled (at least 0.9)
+     - 0.9988
+     - 0.9976
+     - 0.9963
+     - 0.9980
+   * - Lowest node voltage (V, at least -0.3)
+     - 0.217
+     - 0.212
+     - 0.137
+     - 0.285
+   * - Highest node voltage above vdda (V, at most 0.3)
+     - 0.0001
+     - 0.0001
+     - 0.0003
+     - 0.0000
+   * - Lowest switched plate voltage (V, at least -0.3)
+     - -0.125
+     - -0.121
+     - -0.170
+     - -0.119
 
-Every DCO row is met at every crossing, and the range holds the needed
-codes everywhere, with the least room at the top for ss_rclow (1.3%).
-These DCO figures come from the dco bench as it was before its sweeps
-were chained into single runs (dco-bench.rst).
+Every DCO row is met at every crossing. The density window is 0.785 to
+1.288 times the null at each. Tracking is within ±4% at ff 1.62 V and
+ss_rclow, and misses the aim at ss 1.98 V (+5.46%) and ff_rchigh (+4.08%),
+where the high supply speeds the ring's drivers and sense inverters; the
+range margin there is still 2.5 and 1.8 coarse steps. At the locked
+corners tracking is +3.11% (tt), +0.83% (ss) and +1.86% (ff) (``signoff
+sim signoff/rcref.toml dco --corner C`` at commit b364123).
 
-The DCO before its banks were rebuilt (fine bank on the stage 1 tap, 19.5
-um segments, hold capacitors on the bank gates) missed two rows at the
-crossings in the same commands: a fine span of 1.4822 at ss_rclow and a
-largest fine step of 0.1668% at ff_rchigh. Its re-centre jump there was
-0.43 to 1.24%. Its fine step at ss with 1.98 V was 0.1474%, and before its
-bank switching was timed to the ring 0.1502%.
+The ring's supply sensitivity at code 8,32 from 1.62 to 1.98 V (the
+dco_supply bench of build/supply.toml, in the same run) is 8.0% a volt at
+tt, 12.9% at ss and 5.8% at ff, against about 44% a volt at ss for the
+ring before the rebuild.
+
+The DCO before the rebuild (sense inverters of 1 um length driving the stage
+drivers, no MOS capacitors on the nodes, the fine bank's plates
+precharged while disabled) met its fine span, fine step and re-centre
+jump at these crossings, but its range did not follow the
+bridge: at the locked corners f(8,32) was 1.003, 0.876 and 1.078 times 32
+times the null (failures/dco-tracking.rst). An earlier DCO (fine bank on
+the stage 1 tap, 19.5 um segments) missed a fine span of 1.5 at ss_rclow
+(1.4822) and the largest fine step at ff_rchigh (0.1668%).
 
 Null
 ----

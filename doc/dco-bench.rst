@@ -338,3 +338,75 @@ The chained bench (``signoff sim signoff/rcref.toml dco --corner CORNER``) read 
      - 1.7953, 1.7968
      - 0.1134, 0.1200
      - 0.0871, 0.0887
+
+Present DCO
+-----------
+
+The DCO as rebuilt (stage 1 scaled by four, MOS capacitors on every node,
+banks held closed while disabled, code sampled while every window is shut)
+read the figures below (``signoff sim signoff/rcref.toml dco --corner
+CORNER`` and the same for dco_glitch, at commit b364123). Every row of both
+benches is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Least fine span (coarse steps)
+     - 1.7425
+     - 1.7203
+     - 1.7636
+   * - Largest fine step (%)
+     - 0.0990
+     - 0.1063
+     - 0.0936
+   * - Re-centre jump (%)
+     - 0.0927
+     - 0.1535
+     - 0.0530
+   * - range_margin_steps
+     - 3.204
+     - 1.299
+     - 3.266
+   * - tracking_pct
+     - 3.106
+     - 0.831
+     - 1.856
+   * - Mid code frequency (MHz)
+     - 16.960
+     - 13.512
+     - 21.276
+   * - Supply current at mid code (uA)
+     - 58.6
+     - 39.9
+     - 93.8
+   * - dco_glitch cycle_ratio
+     - 0.9972
+     - 0.9985
+     - 0.9969
+   * - dco_glitch node_min_v (V)
+     - 0.2201
+     - 0.1634
+     - 0.2703
+   * - dco_glitch node_max_over_v (V)
+     - 0.0001
+     - 0.0001
+     - 0.0001
+   * - dco_glitch plate_min_v (V)
+     - -0.1189
+     - -0.1202
+     - -0.1257
+
+At ff no die can be trimmed to 16 MHz: the 27 C null needs 0.742 times
+itself, under the window's 0.785, and the trim reaches 16.947 MHz at best
+(trim_nearest_mhz). The dco bench took 28.1, 29.2 and 27.5 CPU minutes at
+tt, ss and ff in a clean-clone run of .ci/run at commit 153da2e with every
+bench at once (its .cpu files; that run was stopped before it finished),
+against 11.5 to 12.0 for the DCO before the rebuild (at commit eda1c0c,
+with less load on the machine). More of the DCO now switches in every
+cycle: each bank gate's pass gate and keeper at both edges of its window,
+and the code's sampling gates at the sample pulse. The share of each in
+the CPU time was not measured.

@@ -11,7 +11,8 @@ null at every corner and its mismatch samples, production test at tt, and a
 scratch copy with a booster offset), which added R3-1 to R3-8. A reading
 of the design with the integrator drawn added R4-1 to R4-4, and the
 rebuilt DCO was read again by a reader who had no part in it, which added
-R4-5 to R4-8. Each row
+R4-5 to R4-8. The production test's failure in the clean-clone run after
+that added R4-9. Each row
 gives the failing case, its severity, the fix, and the test or run that
 covers it. Rows whose part is not built yet say so, and the part stands in
 signoff/pending.
@@ -323,3 +324,15 @@ signoff/pending.
      - The budget is carried by the enabled_current row, whose limit
        (180 uA with the routed logic) still holds the analog total.
      - enabled_current at tt prints the analog total.
+   * - R4-9
+     - The production test counted the decision after the integrator
+       reset, which one reference's charge from zero fixes at every
+       frequency inside the density window, so the low code read four
+       ones of eight (0.5) at tt; its code search also ran at a shorter
+       time step than the whole circuit and put the codes about 1% high.
+     - high
+     - The bench counts the eight decisions after that one, one period
+       longer, and the search shares the whole-circuit step cap
+       (failures/prodtest-low-code.rst). The margin at the low code stays
+       one decision.
+     - prodtest_low and prodtest_high at every corner.

@@ -9,11 +9,10 @@ namespace eval rcref {
     variable logic_out {ana_en drv_d chin_d chout_d smp rst_int c3 c2 c1 c0
         f5 f4 f3 f2 f1 f0 bit_out bit_strobe
         code_out9 code_out8 code_out7 code_out6 code_out5 code_out4 code_out3 code_out2 code_out1 code_out0}
-    # simulator options and largest time steps of the whole-circuit runs
-    # and of the DCO code search
+    # simulator options and largest time step of the whole-circuit runs,
+    # which the DCO code search shares
     variable whole_options "reltol=2e-3 bypass=1 klu"
     variable whole_tmax_ns 1
-    variable search_tmax_ns 0.5
     # DCO benches that resolve a fine step (doc/ci-time.rst)
     variable dco_options "reltol=1e-4 method=gear trtol=1 bypass=1 klu"
     variable dco_tmax_ns 0.25
@@ -217,13 +216,15 @@ proc rcref::computed_null {dir} {
 
 # DCO alone at a list of codes {coarse fine}; frequencies in Hz, each the
 # mean of measured cycles. The codes alternate between two chained runs
-# that go at once, under the whole-circuit runs' options with the step
-# capped at 0.5 ns: a longer step moves the ring's frequency by one to
-# several percent and scatters it from cycle to cycle.
+# that go at once, under the whole-circuit runs' options and step cap. The
+# step cap moves the ring's simulated frequency (by about +1% at 1 ns
+# against 0.5 ns at tt), so the search must share it for a code to reach
+# its target in the whole-circuit run that uses it
+# (doc/failures/prodtest-low-code.rst).
 proc rcref::dco_frequencies {dir name codes measured} {
     variable whole_options
-    variable search_tmax_ns
-    return [lmap entry [dco_chain $dir $name $codes $measured $whole_options $search_tmax_ns] {
+    variable whole_tmax_ns
+    return [lmap entry [dco_chain $dir $name $codes $measured $whole_options $whole_tmax_ns] {
         expr {1.0 / [lindex $entry 0]}
     }]
 }
