@@ -528,3 +528,47 @@ folders by tests/ci.test).
 
 The wall time, CPU total and ratio of the configurations side by side
 are recorded here after the clean-clone run of .ci/run.
+
+Clean-clone runs with the rebuilt DCO
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall (min)
+     - CPU total (CPU-minutes)
+     - tt null transient (CPU s)
+     - CPU total over the transient
+     - Verdicts
+   * - 153da2e
+     - 61 (3659 s)
+     - 415.9
+     - 162.4
+     - 153.6
+     - rcref FAIL (prodtest_low at tt, failures/prodtest-low-code.rst), integrator PASS
+   * - 77138a9
+     - 50 (3002 s)
+     - 345.7
+     - 147.0
+     - 141.1
+     - rcref OPEN, integrator PASS (265 s wall beside rcref's 2999 s)
+
+The run at 77138a9 ran the production test one drive period longer than
+the run at 153da2e. Its benches took, in CPU-minutes from their .cpu
+files summed over corners: prodtest 110.7, wake 85.8, dco 65.5, null 37.7
+(tt, ss, ff and five samples), dco_glitch 16.6, enabled current 14.1 and
+disabled current 1.8, 332.2 in all. The production test's high run at tt
+took 1027.3 CPU seconds, against 548.0 to 659.9 for the DCO before the
+rebuild (above). The whole-circuit runs thus cost about 1.7 to 1.9 times
+what they did, and the dco bench about 1.8 times (dco-bench.rst), while
+the null, which holds no DCO, costs the same. The wall time, 50 minutes,
+is close to the CPU total over 8 (43 minutes).
+
+This is a fourth recorded run over the aim of 30 minutes and 200
+CPU-minutes. A clean-clone run at 78f6ec7, before the DCO was rebuilt,
+took 74 minutes and 479.4 CPU-minutes on a slower machine whose tt null
+transient took 240 CPU seconds, a ratio of 119.9; the run at 77138a9 has
+a ratio of 141.1. The rebuilt DCO, which the range and tracking rows
+needed, made every run that holds it dearer. No option or length of
+those runs was loosened to win it back.

@@ -60,3 +60,8 @@ With both, ``signoff sim signoff/rcref.toml prodtest --corner tt`` read
 0.75 at +10.21% (code 672) and 0.375 at -9.93% (code 150). The margin at
 the low code is one decision of eight. The density above the .ac's, and
 the chop-phase pattern in the steps, are not explained yet.
+
+In the clean-clone CI run at commit 77138a9 the test read 0.75 (+10.21%)
+and 0.375 (-9.93%) at tt, 0.625 (+9.03%) and 0.25 (-10.04%) at ss, and
+0.75 (+10.01%) and 0.25 (-10.17%) at ff. At ss the code search's point
+for the high code landed 1% short of its target in the whole circuit.

@@ -54,55 +54,60 @@ after Accelerated Aging" (sections II.A and II.C).
 
 ## Results
 
-Figures from the clean-clone runs of .ci/run on 2026-12-20 at commits
-5028ef8, d6ba648 and 806ca8f, whose `signoff run signoff/rcref.toml` ended
-SIGNOFF OPEN and `signoff run signoff/integrator.toml` ended SIGNOFF PASS
-(the runs' spec/table.md). The later commits added tests, documents and a
-shared check in the measurement code, and every figure came out the same.
-The runs took 40, 34 and 36 minutes of wall time and 261.6, 218.4 and
-246.1 CPU-minutes on 8 cores, over the 30 minutes and 200 CPU-minutes that
-CI aims at, and twice over the ceiling of 240 (signoff/pending,
-doc/ci-time.rst). Every row whose bench is built is met at its corners, except
-the enabled current, whose total waits for the routed logic's power. Rows
-not met or not built yet stand in signoff/pending with their reason. The integrator core is
-drawn, and every bench that holds it simulates its extracted netlist
-(capacitance only). Every other block is simulated from its schematic. The
-booster and common-mode loops are opened in the core's schematic parts,
-because the extracted core is flat, and the wake period is read on the DCO
-alone (benches/wake.tcl). Margin is the distance from the worst figure to
-the nearer limit.
+Figures from the clean-clone run of .ci/run on 2026-12-21 at commit
+77138a9 (empty HOME, CI=true, 8 cores), whose `signoff run
+signoff/rcref.toml` ended SIGNOFF OPEN and `signoff run
+signoff/integrator.toml` ended SIGNOFF PASS (the run's spec/table.md). It
+took 50 minutes of wall time and 345.7 CPU-minutes, 141.1 times its tt
+null transient, over the 30 minutes and 200 CPU-minutes that CI aims at
+(signoff/pending, doc/ci-time.rst). Every row whose bench is built is met
+at its corners, except the enabled current, whose total waits for the
+routed logic's power; the analog blocks alone draw 109.45 uA at tt in the
+same run. Rows not met or not built yet stand in signoff/pending with
+their reason. The integrator core is drawn, and every bench that holds it
+simulates its extracted netlist (capacitance only). Every other block is
+simulated from its schematic. The booster and common-mode loops are
+opened in the core's schematic parts, because the extracted core is flat,
+and the wake period is read on the DCO alone (benches/wake.tcl). Margin
+is the distance from the worst figure to the nearer limit.
 
-The driver and latch rows came after those runs. Their figures are from
-`signoff sim signoff/rcref.toml BENCH --corner C` at tt, ss and ff at
-commit 3867129.
+The production test's codes reached +10.21% and -9.93% from 32 times the
+computed null at tt, +9.03% and -10.04% at ss, and +10.01% and -10.17% at
+ff, inside the bench's 8 to 12%. The low code's margin is one decision of
+eight at tt (doc/failures/prodtest-low-code.rst).
 
-The production test's codes reached +10.06% and -10.07% from 32 times the
-computed null at tt, +10.15% and -9.63% at ss, and +10.81% and -9.65% at
-ff, inside the bench's 8 to 12%.
+The DCO's range holds every lock point a coarse step or more from its
+ends at tt, ss and ff (least 1.299 steps at ss), and f(8,32) lies +3.11%,
++0.83% and +1.86% from 32 times the computed null at tt, ss and ff
+(dco.tracking_pct). At ff no die can be trimmed to 16 MHz: its 27 C null
+needs 0.742 times itself, under the trim's density window of 0.785 to
+1.288, and the nearest frequency that the trim reaches there is
+16.947 MHz at 27 C (dco.trim_nearest_mhz). At ss and tt 16 MHz lies
+inside the window. The crossed corners are in doc/crossed-corners.rst.
 
 | Row | Limit | Worst | Unit | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
+| Fine bank span in coarse steps, least over the coarse codes | at least 1.5 | 1.7203 | steps | ss | 0.2203 | schematic | met |
+| Largest fine step | at most 0.15 | 0.1063 | % | ss | 0.0437 | schematic | met |
+| DCO period error from 1 us after enable, retained code | at most 0.5 | 0.0011722 | % | ss | 0.4988 | schematic (DCO alone) | met |
+| Bias current error 1 us after enable from a zero state | at most 5 | 0.5087 | % | ss | 4.491 | extracted core, other blocks schematic | met |
+| Ones among the first 16 decisions after enable | at least 1, at most 15 | 9 |  | tt | 6 | extracted core, other blocks schematic | met |
 | Bitstream mean, code about 10% above the null, at typical | at least 0.51 | 0.75 |  | tt | 0.24 | extracted core, other blocks schematic | met |
 | Bitstream mean, code about 10% below the null, at typical | at most 0.49 | 0.375 |  | tt | 0.115 | extracted core, other blocks schematic | met |
 | Bitstream mean, code about 10% above the null | at least 0.51 | 0.625 |  | ss | 0.115 | extracted core, other blocks schematic | met |
 | Bitstream mean, code about 10% below the null | at most 0.49 | 0.375 |  | tt | 0.115 | extracted core, other blocks schematic | met |
-| Null against the computed square-wave null, before trim | at least -1, at most 1 | 0.22381 | % | ss | 0.7762 | extracted core, other blocks schematic | met |
-| Null against the computed square-wave null, mismatch at typical | at least -1, at most 1 | 0.25268 | % | tt sample 2 | 0.7473 | extracted core, other blocks schematic | met |
-| OTA DC gain, least over a ±0.3 V differential output swing | at least 80 | 103.12 | dB | ff | 23.12 | extracted core | met |
-| Phase margin of the NMOS-cascode gain booster loop | at least 55 | 83.281 | deg | ff | 28.28 | schematic (loops opened in the core's parts) | met |
-| Phase margin of the PMOS-cascode gain booster loop | at least 55 | 77.817 | deg | ff | 22.82 | schematic (loops opened in the core's parts) | met |
-| Phase margin of the integrator's common-mode loop | at least 45 | 85.614 | deg | ff | 40.61 | schematic (loops opened in the core's parts) | met |
-| Fine bank span in coarse steps, least over the coarse codes | at least 1.5 | 1.7607 | steps | ss | 0.2607 | schematic | met |
-| Largest fine step | at most 0.15 | 0.1229 | % | tt | 0.0271 | schematic | met |
-| DCO period error from 1 us after enable, retained code | at most 0.5 | 0.042446 | % | ff | 0.4576 | schematic (DCO alone) | met |
-| Bias current error 1 us after enable from a zero state | at most 5 | 0.44195 | % | tt | 4.558 | extracted core, other blocks schematic | met |
-| Ones among the first 16 decisions after enable | at least 1, at most 15 | 9 |  | tt | 6 | extracted core, other blocks schematic | met |
-| Enabled current, analog on transistors plus routed logic | at most 180 |  | uA |  |  |  | not measured |
-| Disabled analog current | at most 1 | 0.56218 | uA | ff | 0.4378 | extracted core, other blocks schematic | met |
 | The loop locks on the model | at least 1 |  |  |  |  |  | not measured |
 | Settled code's distance from the nearer end of the range | at least 64 |  | codes |  |  |  | not measured |
 | Model null against the transistors' null | at least -0.3, at most 0.3 |  | % |  |  |  | not measured |
 | Lock from code 512 to within ±0.2% on the model | at most 5 |  | ms |  |  |  | not measured (stretch) |
+| Null against the computed square-wave null, before trim | at least -1, at most 1 | 0.22381 | % | ss | 0.7762 | extracted core, other blocks schematic | met |
+| Null against the computed square-wave null, mismatch at typical | at least -1, at most 1 | 0.25268 | % | tt sample 2 | 0.7473 | extracted core, other blocks schematic | met |
+| Enabled current, analog on transistors plus routed logic | at most 180 |  | uA |  |  |  | not measured |
+| Disabled analog current | at most 1 | 0.52098 | uA | ff | 0.479 | extracted core, other blocks schematic | met |
+| OTA DC gain, least over a ±0.3 V differential output swing | at least 80 | 103.12 | dB | ff | 23.12 | extracted core | met |
+| Phase margin of the NMOS-cascode gain booster loop | at least 55 | 83.281 | deg | ff | 28.28 | schematic (loops opened in the core's parts) | met |
+| Phase margin of the PMOS-cascode gain booster loop | at least 55 | 77.817 | deg | ff | 22.82 | schematic (loops opened in the core's parts) | met |
+| Phase margin of the integrator's common-mode loop | at least 45 | 85.614 | deg | ff | 40.61 | schematic (loops opened in the core's parts) | met |
 | Failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
@@ -118,9 +123,12 @@ ff, inside the bench's 8 to 12%.
 | Latch resolution of 1 mV of either sign at 0.7, 0.85 and 1.0 V common mode | at most 20 | 2.169 | ns | ss | 17.83 | schematic | met |
 | Lowest voltage on any net of the latch | at least -0.3 | -0.20718 | V | ss | 0.09282 | schematic | met |
 | Highest voltage above vdda on any net of the latch | at most 0.3 | 0.25998 | V | ff | 0.04002 | schematic | met |
-| Shortest clock cycle over a code change against the settled period | at least 0.9 | 0.998 |  | ff | 0.098 | schematic | met |
-| Largest frequency jump of a coarse re-centre | at most 0.2 | 0.1348 | % | ss | 0.0652 | schematic | met |
-
+| Shortest clock cycle over a code change against the settled period | at least 0.9 | 0.9969 |  | ff | 0.0969 | schematic | met |
+| Lowest voltage on the DCO ring nodes over enable and code changes | at least -0.3 | 0.1634 | V | ss | 0.4634 | schematic | met |
+| Highest voltage on the DCO ring nodes above vdda over enable and code changes | at most 0.3 | 0.0002 | V | ss | 0.2998 | schematic | met |
+| Lowest voltage on the DCO's switched bank plates over enable and code changes | at least -0.3 | -0.1257 | V | ff | 0.1743 | schematic | met |
+| Largest frequency jump of a coarse re-centre | at most 0.2 | 0.1535 | % | ss | 0.0465 | schematic | met |
+| Distance of every lock point from the ends of the DCO range | at least 1 | 1.299 | steps | ss | 0.299 | schematic | met |
 
 The drawn core on its own (signoff/integrator.toml): zero DRC errors, an
 LVS match, 32,939 um2, and the OTA's least gain over ±0.3 V from 103.1 dB
