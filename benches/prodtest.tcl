@@ -20,9 +20,9 @@ puts "null_khz = [expr {$null / 1e3}]"
 # density window (0.785 to 1.288 times the null) PHI0's charge is negative
 # and PHI1's positive at every frequency, so that decision is set by the
 # reference and tells nothing of the frequency
-# (failures/prodtest-low-code.rst). The
-# first strobe comes near 0.55 us and the last one needed eleven periods
-# later, so the run ends 0.45 us and a fifth of a period after it.
+# (failures/prodtest-low-code.rst). The first strobe comes near 0.55 us
+# and the last one needed eleven periods later, so the run ends 0.45 us
+# and a fifth of a period after it.
 # both runs at once
 set jobs {}
 foreach label {high low} code $codes target $targets {

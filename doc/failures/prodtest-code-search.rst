@@ -73,3 +73,7 @@ The means were 0.75 and 0.375 in each run (``signoff sim
 signoff/rcref.toml prodtest --corner tt`` on copies with the cap set, CPU
 minutes as user time of the whole command, with other simulations running
 on the machine).
+
+The search later moved to the whole-circuit runs' 1 ns cap, so that a
+code reaches its target in the run that uses it
+(prodtest-low-code.rst).
