@@ -553,6 +553,12 @@ Clean-clone runs with the rebuilt DCO
      - 147.0
      - 141.1
      - rcref OPEN, integrator PASS (265 s wall beside rcref's 2999 s)
+   * - c1e81e9
+     - 48 (2885 s)
+     - 321.2
+     - 124.8
+     - 154.4
+     - rcref OPEN, integrator PASS, every figure as at 77138a9 (the commits between change a comment and documents)
 
 The run at 77138a9 ran the production test one drive period longer than
 the run at 153da2e. Its benches took, in CPU-minutes from their .cpu
