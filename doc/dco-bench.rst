@@ -346,7 +346,8 @@ The DCO as rebuilt (stage 1 scaled by four, MOS capacitors on every node,
 banks held closed while disabled, code sampled while every window is shut)
 read the figures below (``signoff sim signoff/rcref.toml dco --corner
 CORNER`` and the same for dco_glitch, at commit b364123). Every row of both
-benches is met at every corner.
+benches is met at every corner. Its tracking, range margin, range and
+supply current are in failures/dco-tracking.rst.
 
 .. list-table::
    :header-rows: 1
@@ -367,22 +368,10 @@ benches is met at every corner.
      - 0.0927
      - 0.1535
      - 0.0530
-   * - range_margin_steps
-     - 3.204
-     - 1.299
-     - 3.266
-   * - tracking_pct
-     - 3.106
-     - 0.831
-     - 1.856
    * - Mid code frequency (MHz)
      - 16.960
      - 13.512
      - 21.276
-   * - Supply current at mid code (uA)
-     - 58.6
-     - 39.9
-     - 93.8
    * - dco_glitch cycle_ratio
      - 0.9972
      - 0.9985
