@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all test check signoff clean dr1 offsets mismatch layout picture wake-closed-loop crossed profile
+.PHONY: all test check signoff clean dr1 offsets mismatch layout picture wake-closed-loop crossed profile jitter
 
 all: build/rcref_ctrl.vvp layout
 
@@ -176,3 +176,14 @@ profile: all
 	    'command = "tclsh benches/profile.tcl $(PROFILE_US) $(PROFILE_SETTINGS)"' 'cell = $(WHOLE_CELLS)' 'minutes = 60' \
 	    > build/profile.toml
 	set -o pipefail; signoff sim build/profile.toml profile --corner tt 2>&1 | tee build/profile.log
+
+# period jitter of the DCO at code 8,32, an estimate from .noise, at tt,
+# ss and ff from a configuration written to build/
+jitter: all
+	@mkdir -p build
+	@printf '%s\n' 'include = "signoff/rcref.toml"' '' '[[bench]]' 'name = "jitter"' \
+	    'command = "tclsh benches/jitter.tcl"' 'cell = ["rcref_dco", "sky130_fd_sc_hd__buf_2"]' 'minutes = 20' \
+	    > build/jitter.toml
+	set -o pipefail; { status=0; for corner in tt ss ff; do \
+	    signoff sim build/jitter.toml jitter --corner $$corner || status=1; \
+	 done; exit $$status; } 2>&1 | tee build/jitter.log
