@@ -447,3 +447,227 @@ proc rcref::dco_code {coarse fine {to_coarse ""} {to_fine ""} {t_change 0}} {
     }
     return $lines
 }
+
+# Stimulus for the retiming flops, a DCO cycle ahead of the drive. Inputs
+# change between clock edges. Period p uses PHI0 (n = 7 to 22) when even
+# and PHI1 (n = 9 to 24) when odd, and chop toggles every two periods.
+# With chin set to chop, the input chopper follows the output chopper and
+# no reference is applied.
+proc rcref::null_pattern {which periods} {
+    set levels {}
+    for {set p 0} {$p < $periods} {incr p} {
+        set chop [expr {($p / 2) % 2}]
+        for {set n 0} {$n < 32} {incr n} {
+            if {$p % 2 == 0} {
+                set phi [expr {$n >= 7 && $n <= 22}]
+            } else {
+                set phi [expr {$n >= 9 && $n <= 24}]
+            }
+            switch $which {
+                drv { lappend levels [expr {$n <= 15}] }
+                chin { lappend levels [expr {$phi ^ $chop}] }
+                chout - chop { lappend levels $chop }
+                default { error "no pattern $which" }
+            }
+        }
+    }
+    return $levels
+}
+
+proc rcref::pwl_cycles {levels vdd} {
+    set text "pwl(0 [expr {[lindex $levels 0] * $vdd}]"
+    set previous [lindex $levels 0]
+    set cycle 0
+    foreach level $levels {
+        if {$level != $previous} {
+            append text " {$cycle*tcyc} [expr {$previous * $vdd}] {$cycle*tcyc+200p} [expr {$level * $vdd}]"
+            set previous $level
+        }
+        incr cycle
+    }
+    return "$text)"
+}
+
+# Driver, bridge, integrator and latch as the null bench runs them. One
+# netlist for every run of a seed, so a seed is one mismatch draw; only
+# tcyc and the control block differ. Options (dict): periods, reset_periods,
+# chin (the pattern of the input chopper), and input: bridge (driven
+# bridge), tied (bridge inputs at vcm, the driver loaded by a second
+# bridge) or source (ap and an driven from vcm by vin_p and vin_n, each
+# the source value of the option source, the bridge left out).
+proc rcref::null_deck {tcyc control {options {}}} {
+    set periods [expr {[dict_or $options reset_periods 2] + [dict_or $options counted_periods 16] + 1}]
+    set reset_periods [dict_or $options reset_periods 2]
+    set chin [dict_or $options chin chin]
+    set input [dict_or $options input bridge]
+    set vdd [corner_value vdd]
+    set deck "* bridge null\n[spice_header]"
+    append deck ".param tcyc=$tcyc\n"
+    append deck "vsupply vdda 0 $vdd\n"
+    append deck "* driver rails carry the .ac stimulus\n"
+    append deck "vrail_p rail_p 0 dc $vdd ac 1\nvrail_n rail_n 0 dc 0 ac 1 180\n"
+    append deck "vclk clk_s 0 pulse(0 $vdd {tcyc/2} 200p 200p {tcyc/2-200p} {tcyc})\n"
+    append deck "rclk clk_s clk_r 1k\nxbuf_clk clk_r 0 0 vdda vdda clk sky130_fd_sc_hd__buf_2\n"
+    foreach which {drv chin chout} pattern [list drv $chin chout] {
+        append deck "v$which ${which}_s 0 [pwl_cycles [null_pattern $pattern $periods] $vdd]\n"
+        append deck "r$which ${which}_s ${which}_r 1k\n"
+        append deck "xbuf_$which ${which}_r 0 0 vdda vdda ${which}_d sky130_fd_sc_hd__buf_2\n"
+    }
+    set release [expr {$reset_periods * 32 - 8}]
+    append deck "vrst rst_s 0 pwl(0 $vdd {$release*tcyc} $vdd {$release*tcyc+200p} 0)\n"
+    append deck "rrst rst_s rst_r 1k\nxbuf_rst rst_r 0 0 vdda vdda rst sky130_fd_sc_hd__buf_2\n"
+    append deck "ven en 0 $vdd\n"
+    append deck "xbias vdda 0 en vcm vcmo ib_int rcref_bias\n"
+    append deck "xdriver rail_p rail_n clk en drv_d chin_d chout_d dp dn chin_o chinb_o chout choutb rcref_driver\n"
+    switch -- $input {
+        bridge { append deck "xbridge dp dn vcm ap an 0 rcref_bridge\n" }
+        tied {
+            append deck "xbridge vcm vcm vcm ap an 0 rcref_bridge\n"
+            append deck "xbridge_load dp dn vcm ap_load an_load 0 rcref_bridge\n"
+        }
+        source {
+            set source [dict get $options source]
+            append deck "vin_p ap vcm $source\nvin_n vcm an $source\n"
+        }
+        default { error "no input $input" }
+    }
+    append deck "* chopper gates: driven in the transients, parked at vcm for the .ac\n"
+    append deck "rdrive_p chin_o chin 1m\nrdrive_n chinb_o chinb 1m\n"
+    append deck "rpark_p chin vcm 1t\nrpark_n chinb vcm 1t\n"
+    append deck "xintegrator vdda 0 en ib_int vcmo ap an chin chinb chout choutb rst op on rcref_integrator\n"
+    append deck "xlatch vdda 0 0 op on dec rcref_latch\n"
+    append deck "cwire_ap ap 0 5f\ncwire_an an 0 5f\ncwire_op op 0 5f\ncwire_on on 0 5f\n"
+    append deck ".nodeset v(xdriver.qdrv)=$vdd v(xdriver.qchin)=0 v(xdriver.qchout)=0\n"
+    # KLU gave the same charge to ten digits at tt and took 18% less CPU
+    append deck ".options klu\n$control\n.end\n"
+    return $deck
+}
+
+proc rcref::dict_or {options key default} {
+    if {[dict exists $options $key]} {
+        return [dict get $options $key]
+    }
+    return $default
+}
+
+# control lines of a transient that prints the change of vod from the
+# start of period first to the start of period last
+proc rcref::charge_control {tcyc first last} {
+    set control ".control\nsave v(op) v(on)\n"
+    append control "tran 0.2n [expr {($last + 0.25) * 32 * $tcyc}] 0 [expr {$tcyc / 4}]\n"
+    append control "let vod = v(op) - v(on)\n"
+    append control "meas tran vod_start find vod at=[expr {$first * 32 * $tcyc}]\n"
+    append control "meas tran vod_end find vod at=[expr {$last * 32 * $tcyc}]\n"
+    append control "let charge = vod_end - vod_start\nprint charge\n.endc"
+    return $control
+}
+
+# Computed null from the null bench's .ac. The gates of the input chopper
+# are parked at vcm through resistors rather than by offsetting the driven
+# level, because the retiming flip-flops can settle in either state at the
+# operating point, and at ss one did, closing every switch for the .ac.
+# Returns a dict of computed, fundamental and fundamental_gain; the table
+# is left in dir/ac.txt.
+proc rcref::null_ac {dir} {
+    set control ".control\nalter rdrive_p = 1t\nalter rdrive_n = 1t\nalter rpark_p = 1m\nalter rpark_n = 1m\n"
+    append control "op\nlet park_mv = 1e3 * max(abs(v(chin) - v(vcm)), abs(v(chinb) - v(vcm)))\nprint park_mv\n"
+    append control "ac dec 400 100k 30meg\n"
+    append control "let hd = (v(ap) - v(an)) / 2\nlet hre = real(hd)\nlet him = imag(hd)\n"
+    append control "set wr_singlescale\nset wr_vecnames=0\nwrdata ac.txt hre him\n.endc"
+    set log [spice_run $dir null_ac [null_deck 60n $control]]
+    if {[figure $log park_mv] > 1.0} {
+        error "the input chopper's gates were not parked at vcm for the .ac"
+    }
+    set rows [read_columns [file join $dir ac.txt] 3]
+    set f0 [expr {1.0 / (2 * acos(-1) * 32e3 * 10e-12)}]
+    set computed [square_null $rows [expr {0.6 * $f0}] [expr {1.6 * $f0}]]
+
+    # the bridge's own null, where the fundamental alone is in phase
+    set fundamental [square_null $rows [expr {0.6 * $f0}] [expr {1.6 * $f0}] 1]
+    lassign [response_at $rows $fundamental] re im
+    return [dict create computed $computed fundamental $fundamental \
+        fundamental_gain [expr {hypot($re, $im)}]]
+}
+
+# Transistor null: the integrator's net charge over 16 drive periods with
+# the references forced to alternate, at 0.98 and 1.02 times the computed
+# null, the two transients at once. Returns a dict of found (the zero of
+# the line through the two charges) and charges.
+proc rcref::transistor_null {dir computed} {
+    set jobs {}
+    foreach ratio {0.98 1.02} {
+        set tcyc [expr {1.0 / (32 * $ratio * $computed)}]
+        lappend jobs null_$ratio [null_deck $tcyc [charge_control $tcyc 2 18]]
+    }
+    set charges {}
+    foreach log [spice_runs $dir $jobs] {
+        lappend charges [figure $log charge]
+    }
+    set found [expr {$computed * [zero_crossing 0.98 [lindex $charges 0] 1.02 [lindex $charges 1]]}]
+    return [dict create found $found charges $charges]
+}
+
+# Model parameters: scalars is a dict of name and value, bridge the .ac
+# table {f re im}, dco the frequency of every code. header lines go first
+# as comments.
+proc rcref::write_model_params {path header scalars bridge dco} {
+    if {[llength $dco] != 1024} {
+        error "a DCO table has 1024 codes, not [llength $dco]"
+    }
+    set channel [open $path w]
+    foreach line $header {
+        puts $channel "# $line"
+    }
+    dict for {name value} $scalars {
+        puts $channel [format "%s %.9e" $name $value]
+    }
+    foreach row $bridge {
+        puts $channel [format "bridge_h %.9e %.9e %.9e" {*}$row]
+    }
+    set code 0
+    foreach frequency $dco {
+        puts $channel [format "dco_hz %d %.9e" $code $frequency]
+        incr code
+    }
+    close $channel
+}
+
+# rcref_model with the real rcref_ctrl and benches/model_tb.sv, compiled
+# into dir
+proc rcref::model_compile {dir} {
+    variable root
+    file mkdir $dir
+    set sources [lmap path {models/rcref_model.sv rtl/rcref_ctrl.sv benches/model_tb.sv} {
+        file join $root $path
+    }]
+    if {[catch {exec iverilog -g2012 -o [file join $dir model.vvp] -s model_tb {*}$sources} message]} {
+        error "the model did not compile: $message"
+    }
+    return [file join $dir model.vvp]
+}
+
+# One model run; returns its output. A $fatal or a missing $finish fails.
+proc rcref::model_run {image params args} {
+    if {[catch {exec vvp -n $image +model_params=$params {*}$args 2>@1} output]} {
+        error "the model run failed: $output"
+    }
+    if {[regexp -line {^(FATAL|ERROR).*$} $output line]} {
+        error "the model run failed: $line"
+    }
+    return $output
+}
+
+# model null: net charge over 16 drive periods with forced alternation at
+# 0.98 and 1.02 times computed, as for the transistors
+proc rcref::model_null {image params computed} {
+    set charges {}
+    foreach ratio {0.98 1.02} {
+        set output [model_run $image $params +mode=null +model_force_hz=[expr {32.0 * $ratio * $computed}]]
+        if {![regexp -line {^charge (\S+)$} $output -> charge] || ![string is double -strict $charge]} {
+            error "no charge from the model run at $ratio"
+        }
+        lappend charges $charge
+    }
+    return [dict create found [expr {$computed * [zero_crossing 0.98 [lindex $charges 0] 1.02 [lindex $charges 1]]}] \
+        charges $charges]
+}

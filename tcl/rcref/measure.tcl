@@ -6,7 +6,8 @@ namespace eval rcref {
         bank_code wake_code_shift crossings shortest_cycle \
         mean_period recentre_jump_pct chain_windows window_mean supply_pct_per_v \
         phase_sum reference_sum reference_null lock_points range_margin_steps \
-        node_extremes poly_resistance_ratio
+        node_extremes poly_resistance_ratio dco_spot_codes dco_table \
+        dco_table_error_pct lock_figures edge_skew integrator_gain
 }
 
 # numeric table from ngspice wrdata or a hand-written case
@@ -615,4 +616,190 @@ proc rcref::supply_pct_per_v {v_low f_low v_high f_high} {
         error "not a frequency: $f_low or $f_high"
     }
     return [expr {100.0 * ($f_high / $f_low - 1.0) / ($v_high - $v_low)}]
+}
+
+# Codes that the DCO table is built from: zero, each bank bit alone, and
+# every bit set
+proc rcref::dco_spot_codes {} {
+    set codes {{0 0}}
+    foreach bit {1 2 4 8} {
+        lappend codes [list $bit 0]
+    }
+    foreach bit {1 2 4 8 16 32} {
+        lappend codes [list 0 $bit]
+    }
+    lappend codes {15 63}
+    return $codes
+}
+
+# Frequency at every 10-bit code from periods (a dict keyed "coarse,fine")
+# at the spot codes. The period is that of code 0,0 plus the weight of
+# every bank bit that is set, each weight measured alone, and a cross term
+# in the product of the coarse and fine codes that puts code 15,63 on its
+# measured period. Returns 1024 frequencies in code order.
+proc rcref::dco_table {periods} {
+    foreach code [dco_spot_codes] {
+        set key [join $code ,]
+        if {![dict exists $periods $key]} {
+            error "no period at code $key"
+        }
+        require_positive "period at code $key" [dict get $periods $key]
+    }
+    set base [dict get $periods 0,0]
+    foreach bit {1 2 4 8} {
+        set coarse_weight($bit) [expr {[dict get $periods $bit,0] - $base}]
+    }
+    foreach bit {1 2 4 8 16 32} {
+        set fine_weight($bit) [expr {[dict get $periods 0,$bit] - $base}]
+    }
+    set linear [expr {$base + $coarse_weight(1) + $coarse_weight(2) + $coarse_weight(4) + $coarse_weight(8)
+        + $fine_weight(1) + $fine_weight(2) + $fine_weight(4) + $fine_weight(8) + $fine_weight(16) + $fine_weight(32)}]
+    set cross [expr {([dict get $periods 15,63] - $linear) / (15.0 * 63.0)}]
+    set table {}
+    for {set code 0} {$code < 1024} {incr code} {
+        set coarse [expr {$code >> 6}]
+        set fine [expr {$code & 63}]
+        set period [expr {$base + $cross * $coarse * $fine}]
+        foreach bit {1 2 4 8} {
+            if {$coarse & $bit} {
+                set period [expr {$period + $coarse_weight($bit)}]
+            }
+        }
+        foreach bit {1 2 4 8 16 32} {
+            if {$fine & $bit} {
+                set period [expr {$period + $fine_weight($bit)}]
+            }
+        }
+        if {!($period > 0)} {
+            error "the bank weights give no positive period at code $coarse,$fine"
+        }
+        lappend table [expr {1.0 / $period}]
+    }
+    return $table
+}
+
+# Error of the table against measured periods (dict keyed "coarse,fine"),
+# in percent of frequency; the largest in magnitude, sign kept
+proc rcref::dco_table_error_pct {table periods} {
+    if {[llength $table] != 1024} {
+        error "a DCO table has 1024 codes, not [llength $table]"
+    }
+    if {[dict size $periods] == 0} {
+        error "no measured codes"
+    }
+    set errors {}
+    dict for {key period} $periods {
+        if {![regexp {^(\d+),(\d+)$} $key -> coarse fine] || $coarse > 15 || $fine > 63} {
+            error "no code $key"
+        }
+        require_positive "period at code $key" $period
+        set code [expr {64 * $coarse + $fine}]
+        lappend errors [expr {100.0 * ([lindex $table $code] * $period - 1.0)}]
+    }
+    return [worst_abs $errors]
+}
+
+# Lock figures from the decisions of a model run. rows are {t code} at
+# every decision after release, in time order; table holds the frequency
+# of every code. The settled frequency is the mean over the decisions
+# from settle_from on, and the run is locked when every settled decision
+# lies within tolerance (a fraction) of it and away from both ends of the
+# code range. Lock time is from release to the first decision after which
+# every decision stays within tolerance. code_margin is the settled codes'
+# least distance from code 0 and code 1023.
+proc rcref::lock_figures {rows table release settle_from {tolerance 0.002}} {
+    if {[llength $table] != 1024} {
+        error "a DCO table has 1024 codes, not [llength $table]"
+    }
+    foreach name {release settle_from tolerance} {
+        if {![string is double -strict [set $name]]} {
+            error "$name is not a number: [set $name]"
+        }
+    }
+    set previous ""
+    set settled {}
+    foreach row $rows {
+        if {[llength $row] != 2 || ![string is double -strict [lindex $row 0]]
+                || ![string is integer -strict [lindex $row 1]]
+                || [lindex $row 1] < 0 || [lindex $row 1] > 1023} {
+            error "not a time and a code: $row"
+        }
+        if {$previous ne "" && [lindex $row 0] <= $previous} {
+            error "decisions out of order at [lindex $row 0]"
+        }
+        set previous [lindex $row 0]
+        if {[lindex $row 0] >= $settle_from} {
+            lappend settled [lindex $row 1]
+        }
+    }
+    if {[llength $settled] < 16} {
+        error "[llength $settled] decisions after $settle_from, 16 needed"
+    }
+    set sum 0.0
+    foreach code $settled {
+        set sum [expr {$sum + [lindex $table $code]}]
+    }
+    set frequency [expr {$sum / [llength $settled]}]
+    set low [tcl::mathfunc::min {*}$settled]
+    set high [tcl::mathfunc::max {*}$settled]
+    set margin [expr {min($low, 1023 - $high)}]
+
+    set lock ""
+    set locked 1
+    foreach row $rows {
+        lassign $row t code
+        set outside [expr {abs([lindex $table $code] / $frequency - 1.0) > $tolerance}]
+        if {$outside} {
+            set lock ""
+            if {$t >= $settle_from} {
+                set locked 0
+            }
+        } elseif {$lock eq ""} {
+            set lock [expr {$t - $release}]
+        }
+    }
+    if {$margin <= 0} {
+        set locked 0
+    }
+    if {$lock eq ""} {
+        set lock [expr {[lindex $rows end 0] - $release}]
+    }
+    return [dict create frequency $frequency code_margin $margin lock_s $lock locked $locked]
+}
+
+# Signed delay of the reference edges after the drive edges, the mean over
+# pairs {t_drive t_reference}
+proc rcref::edge_skew {pairs} {
+    if {[llength $pairs] == 0} {
+        error "no edges"
+    }
+    set sum 0.0
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "not a drive and a reference edge: $pair"
+        }
+        foreach t $pair {
+            if {![string is double -strict $t]} {
+                error "not a time: $t"
+            }
+        }
+        set sum [expr {$sum + [lindex $pair 1] - [lindex $pair 0]}]
+    }
+    return [expr {$sum / [llength $pairs]}]
+}
+
+# Integrator gain, d(vod)/dt per volt of input, from the changes of vod
+# over seconds with +input and -input applied
+proc rcref::integrator_gain {charge_positive charge_negative input seconds} {
+    foreach name {charge_positive charge_negative input seconds} {
+        if {![string is double -strict [set $name]]} {
+            error "$name is not a number: [set $name]"
+        }
+    }
+    require_positive input $input
+    require_positive seconds $seconds
+    if {$charge_positive == $charge_negative} {
+        error "vod moved alike for both signs of the input"
+    }
+    return [expr {($charge_positive - $charge_negative) / (2.0 * $input * $seconds)}]
 }
