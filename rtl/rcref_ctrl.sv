@@ -8,6 +8,7 @@ module rcref_ctrl (
     input  logic       load,
     input  logic       force_alt,
     input  logic [9:0] code_in,
+    input  logic [7:0] trim,
     input  logic       dec,
     output logic       ana_en,
     output logic       drv_d,
@@ -22,8 +23,6 @@ module rcref_ctrl (
     output logic [9:0] code_out
 );
 
-    // loop gain: accumulator step per decision, in 1/256 of a fine code
-    localparam logic signed [15:0] STEP = 16'sd16;
     localparam logic [2:0] WAKE_PERIODS = 3'd4;
     // fine window and the designed coarse-to-fine ratio
     localparam logic signed [7:0] FINE_HIGH = 8'sd52;
@@ -187,29 +186,50 @@ module rcref_ctrl (
             smp <= (n_next == 5'd31);
         end
 
+    // trim
+    // Loaded at n = 16, far from the update at n = 2, and only while active,
+    // because the edge after run clears may be a short one.
+    logic [7:0] trim_meta, trim_s, trim_last, trim_q;
+
+    always_ff @(posedge clk or negedge rst_s_n)
+        if (!rst_s_n) begin
+            trim_meta <= 8'd0;
+            trim_s <= 8'd0;
+            trim_last <= 8'd0;
+            trim_q <= 8'd0;
+        end else begin
+            trim_meta <= trim;
+            trim_s <= trim_meta;
+            trim_last <= trim_s;
+            if (active && n == 5'd16 && trim_s == trim_last) trim_q <= trim_s;
+        end
+
     // loop integrator on separate coarse and fine fields
+    // step K (mu_t - bit) in 1/2048 of a fine code, mu_t = (128 + trim)/256
     logic [3:0] coarse_q;
     logic [5:0] fine_q;
-    logic [7:0] fraction;
+    logic [10:0] fraction;
     logic       update;
-    logic signed [15:0] sum;
+    logic signed [9:0] step;
+    logic signed [18:0] sum;
     logic signed [7:0] whole;
 
     assign update = active && en_s && !wake && !test_s && n == 5'd2;
-    assign sum = $signed({2'b00, fine_q, fraction}) + (bit_q ? -STEP : STEP);
-    assign whole = sum[15:8];
+    assign step = 10'sd128 + $signed({{2{trim_q[7]}}, trim_q}) - (bit_q ? 10'sd256 : 10'sd0);
+    assign sum = $signed({2'b00, fine_q, fraction}) + $signed({{9{step[9]}}, step});
+    assign whole = sum[18:11];
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             coarse_q <= 4'd8;
             fine_q <= 6'd32;
-            fraction <= 8'd0;
+            fraction <= 11'd0;
         end else if (test_s && load_s && !load_seen) begin
             coarse_q <= code_in[9:6];
             fine_q <= code_in[5:0];
-            fraction <= 8'd0;
+            fraction <= 11'd0;
         end else if (update) begin
-            fraction <= sum[7:0];
+            fraction <= sum[10:0];
             if (whole >= FINE_HIGH && coarse_q != 4'd15) begin
                 coarse_q <= coarse_q + 4'd1;
                 fine_q <= 6'(whole - FINE_SHIFT);
@@ -218,10 +238,10 @@ module rcref_ctrl (
                 fine_q <= 6'(whole + FINE_SHIFT);
             end else if (whole > FINE_TOP) begin
                 fine_q <= 6'd63;
-                fraction <= 8'd255;
+                fraction <= 11'h7FF;
             end else if (whole < 8'sd0) begin
                 fine_q <= 6'd0;
-                fraction <= 8'd0;
+                fraction <= 11'd0;
             end else begin
                 fine_q <= 6'(whole);
             end

@@ -10,6 +10,7 @@ module ctrl_wake_tb;
     logic en = 1'b0;
     logic test = 1'b0, load = 1'b0, force_alt = 1'b0;
     logic [9:0] code_in = 10'd0;
+    logic [7:0] trim = 8'd0;
     logic dec = 1'b0;
     logic ana_en, drv_d, chin_d, chout_d, smp, rst_int, bit_out, bit_strobe;
     logic [3:0] coarse;

@@ -19,6 +19,7 @@ module rcref_ctrl_cosim (
         .load(pins_in[12]),
         .force_alt(pins_in[11]),
         .code_in(pins_in[10:1]),
+        .trim(8'd0),
         .dec(pins_in[0]),
         .ana_en, .drv_d, .chin_d, .chout_d, .smp, .rst_int,
         .coarse, .fine, .bit_out, .bit_strobe, .code_out
