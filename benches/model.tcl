@@ -21,8 +21,7 @@ if {[info exists env(MODEL_NO_NULL)] && $env(MODEL_NO_NULL) ne "" && $env(MODEL_
 }
 
 # bridge response from the open-chopper .ac
-rcref::spice_run $dir model_ac [rcref::ac_null_deck "model bridge response" "" ac_model.txt]
-set bridge [rcref::read_columns [file join $dir ac_model.txt] 3]
+set bridge [rcref::bridge_response $dir]
 set f0 [expr {1.0 / (2 * acos(-1) * 32e3 * 10e-12)}]
 set computed [rcref::square_null $bridge [expr {0.6 * $f0}] [expr {1.6 * $f0}]]
 set tcyc [expr {1.0 / (32 * $computed)}]
@@ -72,10 +71,10 @@ set gain [rcref::integrator_gain [rcref::figure $gain_log charge_positive] \
 
 # DCO periods at the spot codes and a few check codes, under the dco
 # bench's options
-set checks {{8 32} {8 0} {7 63} {15 0} {0 63} {4 40} {12 20}}
+set checks {{8 32} {7 63} {4 40} {12 20} {11 47}}
 set codes [concat [rcref::dco_spot_codes] $checks]
 set periods {}
-foreach code $codes entry [rcref::dco_chain $dir dco $codes 2 $rcref::dco_options $rcref::dco_tmax_ns] {
+foreach code $codes entry [rcref::dco_chain $dir dco $codes 1 $rcref::dco_options $rcref::dco_tmax_ns] {
     dict set periods [join $code ,] [lindex $entry 0]
 }
 set dco [rcref::dco_table $periods]
@@ -94,9 +93,12 @@ rcref::write_model_params $params [list \
     "from block runs: open-chopper .ac, offset and skew, gain, DCO spot codes"] \
     $scalars $bridge $dco
 
-# model: lock from code 512, and the null as for the transistors
+# Model: lock from code 512, and the null as for the transistors. Near
+# the null the loop closes in the density's slope, with a time constant of
+# several milliseconds, so the run is long and only its last quarter counts
+# as settled.
 set image [rcref::model_compile $dir]
-set run_ms 8.0
+set run_ms 40.0
 set output [rcref::model_run $image $params +mode=lock +code=512 +trim=$trim +ms=$run_ms]
 if {![regexp -line {^release (\S+)$} $output -> release]} {
     error "the model's lock run printed no release time"

@@ -5,10 +5,16 @@ package require rcref::bench
 
 set cases [file join [file dirname [info script]] cases]
 
-# periods of a ring whose bank bits add 1 ns (coarse) and 0.05 ns (fine)
-# units, with a cross term of 1 fs per coarse times fine code
+# periods of a ring whose bank bits shorten it by 1 ns (coarse) and
+# 0.05 ns (fine) units, with products of those changes in the form that
+# rcref::dco_table takes
 proc ring_period {coarse fine} {
-    expr {50e-9 + $coarse * 1e-9 + $fine * 0.05e-9 + $coarse * $fine * 1e-15}
+    set coarse_weights {-1e-9 -2e-9 -4e-9 -8e-9}
+    set fine_weights {-0.05e-9 -0.1e-9 -0.2e-9 -0.4e-9 -0.8e-9 -1.6e-9}
+    lassign [rcref::bank_sums $coarse_weights $coarse] coarse_sum coarse_pairs
+    lassign [rcref::bank_sums $fine_weights $fine] fine_sum fine_pairs
+    expr {60e-9 + $coarse_sum + $fine_sum + 2e6 * $coarse_pairs + 5e6 * $fine_pairs
+        + 1e6 * $coarse_sum * $fine_sum}
 }
 proc ring_periods {codes} {
     set periods {}
@@ -18,10 +24,14 @@ proc ring_periods {codes} {
     return $periods
 }
 
-test dco-table-known {bank weights and the cross term give every code} -body {
+test bank-sums {weights and pair products of the set bits} -body {
+    rcref::bank_sums {1.0 2.0 4.0} 7
+} -result {7.0 14.0}
+
+test dco-table-known {bank weights and their products give every code} -body {
     set table [rcref::dco_table [ring_periods [rcref::dco_spot_codes]]]
     set worst 0.0
-    foreach {coarse fine} {0 0 8 32 7 63 15 63 3 17 12 5} {
+    foreach {coarse fine} {0 0 8 32 7 63 15 63 3 17 12 5 5 42} {
         set error [expr {abs([lindex $table [expr {64 * $coarse + $fine}]] * [ring_period $coarse $fine] - 1)}]
         set worst [expr {max($worst, $error)}]
     }
@@ -30,7 +40,7 @@ test dco-table-known {bank weights and the cross term give every code} -body {
 
 test dco-table-order {code 544 is coarse 8, fine 32} -body {
     set table [rcref::dco_table [ring_periods [rcref::dco_spot_codes]]]
-    expr {abs([lindex $table 544] * 50e-9 * (1 + (8 + 32 * 0.05 + 256e-6) / 50) - 1) < 1e-12}
+    expr {abs([lindex $table 544] * (60e-9 - 8e-9 - 1.6e-9 + 1e6 * 8e-9 * 1.6e-9) - 1) < 1e-12}
 } -result 1
 
 test dco-table-missing {a missing spot code fails} -body {

@@ -671,3 +671,24 @@ proc rcref::model_null {image params computed} {
     return [dict create found [expr {$computed * [zero_crossing 0.98 [lindex $charges 0] 1.02 [lindex $charges 1]]}] \
         charges $charges]
 }
+
+# Bridge response (v(ap) - v(an)) / (v(dp) - v(dn)) from the open-chopper
+# .ac, as rows {f re im}. The driver's retiming flip-flop can settle in
+# either state at the operating point whatever its .nodeset, and at tt it
+# settles low, which puts dp on the negative rail; the table then carries
+# the opposite sign, so the sign of v(dp) - v(dn) at the operating point is
+# applied. square_null does not see the sign, but the model does.
+proc rcref::bridge_response {dir} {
+    set before "op\nlet drive_v = v(dp) - v(dn)\nprint drive_v\n"
+    set log [spice_run $dir model_ac [ac_null_deck "model bridge response" "" ac_model.txt $before]]
+    set drive [figure $log drive_v]
+    set level [expr {0.5 * [corner_value vdd]}]
+    if {abs($drive) < $level} {
+        error "the driver's outputs were not at the rails for the .ac: v(dp) - v(dn) = $drive"
+    }
+    set sign [expr {$drive > 0 ? 1.0 : -1.0}]
+    return [lmap row [read_columns [file join $dir ac_model.txt] 3] {
+        lassign $row f re im
+        list $f [expr {$sign * $re}] [expr {$sign * $im}]
+    }]
+}

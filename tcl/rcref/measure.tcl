@@ -6,7 +6,7 @@ namespace eval rcref {
         bank_code wake_code_shift crossings shortest_cycle \
         mean_period recentre_jump_pct chain_windows window_mean supply_pct_per_v \
         phase_sum reference_sum reference_null lock_points range_margin_steps \
-        node_extremes poly_resistance_ratio dco_spot_codes dco_table \
+        node_extremes poly_resistance_ratio dco_spot_codes bank_sums dco_table \
         dco_table_error_pct lock_figures edge_skew integrator_gain
 }
 
@@ -618,8 +618,8 @@ proc rcref::supply_pct_per_v {v_low f_low v_high f_high} {
     return [expr {100.0 * ($f_high / $f_low - 1.0) / ($v_high - $v_low)}]
 }
 
-# Codes that the DCO table is built from: zero, each bank bit alone, and
-# every bit set
+# Codes that the DCO table is built from: zero, each bank bit alone, each
+# bank full, and every bit set
 proc rcref::dco_spot_codes {} {
     set codes {{0 0}}
     foreach bit {1 2 4 8} {
@@ -628,15 +628,32 @@ proc rcref::dco_spot_codes {} {
     foreach bit {1 2 4 8 16 32} {
         lappend codes [list 0 $bit]
     }
-    lappend codes {15 63}
+    lappend codes {15 0} {0 63} {15 63}
     return $codes
 }
 
+# sum of the weights of the set bits, and of their products in pairs
+proc rcref::bank_sums {weights value} {
+    set linear 0.0
+    set pairs 0.0
+    set bit 0
+    foreach weight $weights {
+        if {$value & (1 << $bit)} {
+            set pairs [expr {$pairs + $linear * $weight}]
+            set linear [expr {$linear + $weight}]
+        }
+        incr bit
+    }
+    return [list $linear $pairs]
+}
+
 # Frequency at every 10-bit code from periods (a dict keyed "coarse,fine")
-# at the spot codes. The period is that of code 0,0 plus the weight of
-# every bank bit that is set, each weight measured alone, and a cross term
-# in the product of the coarse and fine codes that puts code 15,63 on its
-# measured period. Returns 1024 frequencies in code order.
+# at the spot codes. The period is that of code 0,0 plus the change of
+# every bank bit that is set, each measured alone, plus terms in the
+# products of those changes: between bits of the coarse bank, between bits
+# of the fine bank, and between the two banks' totals. Their factors put
+# codes 15,0, 0,63 and 15,63 on their measured periods, because the
+# changes do not add exactly. Returns 1024 frequencies in code order.
 proc rcref::dco_table {periods} {
     foreach code [dco_spot_codes] {
         set key [join $code ,]
@@ -646,32 +663,25 @@ proc rcref::dco_table {periods} {
         require_positive "period at code $key" [dict get $periods $key]
     }
     set base [dict get $periods 0,0]
-    foreach bit {1 2 4 8} {
-        set coarse_weight($bit) [expr {[dict get $periods $bit,0] - $base}]
+    set coarse_weights [lmap bit {1 2 4 8} {expr {[dict get $periods $bit,0] - $base}}]
+    set fine_weights [lmap bit {1 2 4 8 16 32} {expr {[dict get $periods 0,$bit] - $base}}]
+    lassign [bank_sums $coarse_weights 15] coarse_full coarse_pairs
+    lassign [bank_sums $fine_weights 63] fine_full fine_pairs
+    if {$coarse_pairs == 0 || $fine_pairs == 0 || $coarse_full == 0 || $fine_full == 0} {
+        error "a bank's bits do not move the period"
     }
-    foreach bit {1 2 4 8 16 32} {
-        set fine_weight($bit) [expr {[dict get $periods 0,$bit] - $base}]
-    }
-    set linear [expr {$base + $coarse_weight(1) + $coarse_weight(2) + $coarse_weight(4) + $coarse_weight(8)
-        + $fine_weight(1) + $fine_weight(2) + $fine_weight(4) + $fine_weight(8) + $fine_weight(16) + $fine_weight(32)}]
-    set cross [expr {([dict get $periods 15,63] - $linear) / (15.0 * 63.0)}]
+    set coarse_factor [expr {([dict get $periods 15,0] - $base - $coarse_full) / $coarse_pairs}]
+    set fine_factor [expr {([dict get $periods 0,63] - $base - $fine_full) / $fine_pairs}]
+    set cross [expr {([dict get $periods 15,63] - [dict get $periods 15,0] - [dict get $periods 0,63] + $base)
+        / ($coarse_full * $fine_full)}]
     set table {}
     for {set code 0} {$code < 1024} {incr code} {
-        set coarse [expr {$code >> 6}]
-        set fine [expr {$code & 63}]
-        set period [expr {$base + $cross * $coarse * $fine}]
-        foreach bit {1 2 4 8} {
-            if {$coarse & $bit} {
-                set period [expr {$period + $coarse_weight($bit)}]
-            }
-        }
-        foreach bit {1 2 4 8 16 32} {
-            if {$fine & $bit} {
-                set period [expr {$period + $fine_weight($bit)}]
-            }
-        }
+        lassign [bank_sums $coarse_weights [expr {$code >> 6}]] coarse_sum coarse_pair
+        lassign [bank_sums $fine_weights [expr {$code & 63}]] fine_sum fine_pair
+        set period [expr {$base + $coarse_sum + $fine_sum + $coarse_factor * $coarse_pair
+            + $fine_factor * $fine_pair + $cross * $coarse_sum * $fine_sum}]
         if {!($period > 0)} {
-            error "the bank weights give no positive period at code $coarse,$fine"
+            error "the bank weights give no positive period at code [expr {$code >> 6}],[expr {$code & 63}]"
         }
         lappend table [expr {1.0 / $period}]
     }
