@@ -67,7 +67,9 @@ signoff/pending.
        0.33 to 0.40% against a 0.3% row.
      - medium
      - Skew becomes a model parameter from a timing run.
-     - Waits for the model (pending ``model``).
+     - The model bench at tt, ss and ff puts the model null -0.09, -0.16
+       and -0.09% from the transistors' (model.rst). The run on a copy with
+       0.3 ns of added skew has not been made.
    * - DR-5
      - A 0.1% fine step from 9 fF MIM units on a full ring node needs over
        8 pF and 160 uA.

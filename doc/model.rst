@@ -127,3 +127,84 @@ from a tt run without the transistor null.
      - The parameters
    * - dco_table_error_pct
      - Worst error of the DCO table at the check codes
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/rcref.toml model --corner
+CORNER``, at commit 45b70cf for tt and at 6de8f58 for ss and ff, which
+differs from 45b70cf only in documents. The integrator core is extracted
+and the other blocks are on their schematics. CPU time is the user and
+system time of the whole command, the ngspice runs included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - locked
+     - 1
+     - 1
+     - 1
+   * - code_margin (codes)
+     - 472
+     - 491
+     - 487
+   * - freq_mhz
+     - 16.459
+     - 13.388
+     - 20.888
+   * - lock_ms
+     - 12.59
+     - 21.04
+     - 0.14
+   * - Model null (kHz)
+     - 514.36
+     - 419.06
+     - 653.22
+   * - Transistor null (kHz)
+     - 514.84
+     - 419.71
+     - 653.78
+   * - null_diff_pct
+     - -0.093
+     - -0.156
+     - -0.087
+   * - gain_per_us
+     - 3.022
+     - 2.395
+     - 3.836
+   * - offset_mv (a period)
+     - -0.00202
+     - -0.00371
+     - 0.00271
+   * - skew_ns
+     - 0.014
+     - 0.040
+     - 0.016
+   * - dco_table_error_pct
+     - 0.036
+     - 0.044
+     - 0.026
+   * - CPU (min)
+     - 7.8
+     - 8.3
+     - 7.5
+
+lock_ms misses its 5 ms aim at tt and ss. From code 512 the loop reaches
+the null's neighbourhood within half a millisecond, but near the null the
+density moves only about 0.019 per 1% of frequency, so at the present loop
+gain of a sixteenth of a fine code a decision the last few tenths of a
+percent close with a time constant of several milliseconds. At ff code 512
+already lies within 0.2% of the lock. The two transistor null transients
+take about half of the bench's CPU time, the DCO's two chained sweeps a
+quarter.
+
+The model null lies 0.09 to 0.16% below the transistors'. The skew and
+offset are small: at 2.1 ns a percent the skew moves the model null by
+0.02% at most, and the offset, against the charge's slope of about 1.2 mV
+a period a percent at tt, by under 0.01%. The remainder is what the model leaves out: the OTA's finite gain
+and nonlinearity, charge injection that depends on the bridge signal, and
+parasitics outside the .ac.
