@@ -197,3 +197,26 @@ jitter: all
 	set -o pipefail; { status=0; for corner in tt ss ff; do \
 	    signoff sim build/jitter.toml jitter --corner $$corner || status=1; \
 	 done; exit $$status; } 2>&1 | tee build/jitter.log
+
+# Frequency from -40 to 85 C before and after the one-point trim at 27 C,
+# on the model with its parameters from block runs at each temperature,
+# and the datasheet's plots
+DATASHEET_TEMPS ?= -40 -15 10 27 55 85
+
+.PHONY: datasheet dr8
+datasheet: all
+	set -o pipefail; tclsh scripts/datasheet.tcl signoff/rcref.toml build/datasheet "tt ss ff" "$(DATASHEET_TEMPS)" 2>&1 | tee build/datasheet.log
+	tclsh scripts/plots.tcl build/datasheet doc
+
+# DR-8: a die at 27 C with res and cap low, and one with both high, trimmed
+# toward 16 MHz by the one-point procedure on the model
+build/dr8.toml: signoff/rcref.toml signoff/rcref.limits.toml
+	@mkdir -p build
+	@{ printf '%s\n' 'kind = "models"' 'kit = "sky130"' '' '[models]' \
+	    'no_liberty = "trimmable window at 27 C, outside sign-off"' '' \
+	    '[[corner]]' 'name = "tt_rclow"' 'process = "tt"' 'vdd = 1.8' 'temp = 27' 'res = "low"' 'cap = "low"' 'params = {vddd = 1.8}' '' \
+	    '[[corner]]' 'name = "tt_rchigh"' 'process = "tt"' 'vdd = 1.8' 'temp = 27' 'res = "high"' 'cap = "high"' 'params = {vddd = 1.8}' ''; \
+	  sed -e '/^include = /d' signoff/rcref.toml; } > $@
+
+dr8: all build/dr8.toml
+	set -o pipefail; tclsh scripts/datasheet.tcl build/dr8.toml build/dr8 "tt_rclow tt_rchigh" 27 2>&1 | tee build/dr8.log

@@ -1,0 +1,122 @@
+# Frequency against temperature before and after the one-point trim at
+# 27 C, on the model with its parameters from block runs at each
+# temperature: tclsh scripts/datasheet.tcl CONFIG OUT CORNERS TEMPERATURES
+# Writes OUT/frequency.csv, OUT/trim.csv and OUT/code_CORNER.csv.
+lappend auto_path [file join [file dirname [info script]] .. tcl]
+package require rcref::bench
+
+lassign $argv config out corners temperatures
+if {[llength $argv] != 4 || [llength $corners] == 0 || 27 ni $temperatures} {
+    error "usage: datasheet.tcl CONFIG OUT CORNERS TEMPERATURES (27 among them)"
+}
+set target 16e6
+set run_ms 40.0
+file mkdir $out
+set out [file normalize $out]
+
+# DCO table of a parameter file, 1024 frequencies
+proc dco_table {params} {
+    set table [lrepeat 1024 ""]
+    set channel [open $params r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^dco_hz (\d+) (\S+)$} $line -> code hz]} {
+            lset table $code $hz
+        }
+    }
+    close $channel
+    if {"" in $table} {
+        error "$params: the DCO table is not complete"
+    }
+    return $table
+}
+
+# settled frequency and code of a lock run at trim
+proc lock_at {image params trim} {
+    global run_ms
+    set output [rcref::model_run $image $params +mode=lock +code=512 +trim=$trim +ms=$run_ms]
+    if {![regexp -line {^release (\S+)$} $output -> release]} {
+        error "the lock run at trim $trim printed no release time"
+    }
+    set rows {}
+    foreach {-> t code} [regexp -all -line -inline {^strobe (\S+) (\S+)$} $output] {
+        if {$t > $release} {
+            lappend rows [list $t $code]
+        }
+    }
+    set figures [rcref::lock_figures $rows [dco_table $params] $release [expr {$release + 0.75e-3 * $run_ms}]]
+    if {![dict get $figures locked]} {
+        error "the model did not lock at trim $trim ($params)"
+    }
+    return [list [dict get $figures frequency] [lindex $rows end 1]]
+}
+
+# Block runs at every temperature, without the transistor null. Each
+# corner's runs go at once.
+set env(MODEL_NO_NULL) 1
+set at "temp=[join $temperatures ,]"
+set script ""
+foreach corner $corners {
+    append script "signoff sim $config model -j 1 --corner $corner --at $at --out [file join $out $corner] > [file join $out $corner.log] 2>&1 &\n"
+}
+append script "wait\n"
+exec bash -c $script
+foreach corner $corners {
+    foreach temp $temperatures {
+        set run [file join $out $corner spec model [format "%s_temp_%.1f" $corner $temp]]
+        if {![file exists [file join $run model.params]]} {
+            error "no parameters for $corner at $temp C: see [file join $out $corner.log]"
+        }
+        set params($corner,$temp) [file join $run model.params]
+    }
+}
+
+# One-point trim at 27 C: successive approximation on the trim word from
+# its top bit, keeping each bit that leaves the lock at or under 16 MHz,
+# then the nearer of that word and the next one up.
+set image [rcref::model_compile [file join $out model]]
+set trims [open [file join $out trim.csv] w]
+puts $trims "corner,trim,frequency_hz,code"
+foreach corner $corners {
+    set word 0
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$word | (1 << $bit)}]
+        lassign [lock_at $image $params($corner,27) [expr {$trial - 128}]] frequency
+        if {$frequency <= $target} {
+            set word $trial
+        }
+    }
+    set best [lock_at $image $params($corner,27) [expr {$word - 128}]]
+    if {$word < 255} {
+        set above [lock_at $image $params($corner,27) [expr {$word - 127}]]
+        if {abs([lindex $above 0] - $target) < abs([lindex $best 0] - $target)} {
+            incr word
+            set best $above
+        }
+    }
+    set trim($corner) [expr {$word - 128}]
+    puts $trims [format "%s,%d,%.1f,%d" $corner $trim($corner) {*}$best]
+    puts [format "%s: trim %d, %.4f MHz at 27 C, code %d" $corner $trim($corner) [expr {1e-6 * [lindex $best 0]}] [lindex $best 1]]
+}
+close $trims
+
+# every temperature at trim 0 and at the corner's trim
+set table [open [file join $out frequency.csv] w]
+puts $table "corner,temp,untrimmed_hz,untrimmed_code,trimmed_hz,trimmed_code"
+foreach corner $corners {
+    foreach temp $temperatures {
+        lassign [lock_at $image $params($corner,$temp) 0] f0 c0
+        lassign [lock_at $image $params($corner,$temp) $trim($corner)] f1 c1
+        puts $table [format "%s,%s,%.1f,%d,%.1f,%d" $corner $temp $f0 $c0 $f1 $c1]
+        puts [format "%s %5s C: %.4f MHz untrimmed (code %d), %.4f MHz trimmed (code %d)" \
+            $corner $temp [expr {1e-6 * $f0}] $c0 [expr {1e-6 * $f1}] $c1]
+    }
+    set codes [open [file join $out code_$corner.csv] w]
+    puts $codes "code,frequency_hz"
+    set code 0
+    foreach hz [dco_table $params($corner,27)] {
+        puts $codes "$code,$hz"
+        incr code
+    }
+    close $codes
+}
+close $table
