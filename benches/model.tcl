@@ -1,13 +1,13 @@
-# Real-number model of the analog cells around rcref_ctrl (doc/model.rst).
-# Its parameters come from block runs at the corner, never from the
-# transistor null, which runs here too for the comparison. MODEL_TRIM sets
-# the trim of the lock run (default 0), and MODEL_NO_NULL=1 leaves out the
-# transistor null.
+# Parameters come from block runs at the corner and never from the
+# transistor null, which runs last for the comparison (doc/model.rst).
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require rcref::bench
 
 set dir $env(SIGNOFF_DIR)
 set vdd [rcref::corner_value vdd]
+
+# trim of the lock run, and a switch that leaves out the transistor null,
+# for the datasheet's sweeps
 set trim 0
 if {[info exists env(MODEL_TRIM)] && $env(MODEL_TRIM) ne ""} {
     set trim $env(MODEL_TRIM)

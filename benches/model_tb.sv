@@ -1,11 +1,5 @@
 `timescale 1ns / 1fs
 
-// Runs rcref_model in one of two modes.
-// +mode=lock: loads +code (default 512) in test mode, releases test and
-// prints every decision as "strobe TIME CODE" for +ms milliseconds.
-// +mode=null: forced alternation in test mode; prints the change of vod
-// over 16 drive periods, from the second drive period after the
-// integrator reset, as "charge VALUE".
 module model_tb;
 
     logic       rst_n, en, test, load, force_alt;
@@ -36,6 +30,7 @@ module model_tb;
         trim = trim_value[7:0];
         #1000 rst_n = 1'b1;
 
+        // lock: code loaded in test mode, then every decision after release
         if (mode == "lock") begin
             #2000 load = 1'b1;
             #2000 load = 1'b0;
@@ -43,6 +38,7 @@ module model_tb;
             $display("release %.9e", $realtime * 1e-9);
             #(ms * 1e6);
             $finish;
+        // null: net change of vod over 16 periods of forced alternation
         end else if (mode == "null") begin
             wait (model.rst_int === 1'b1);
             wait (model.rst_int === 1'b0);

@@ -68,8 +68,9 @@ signoff/pending.
      - medium
      - Skew becomes a model parameter from a timing run.
      - The model bench at tt, ss and ff puts the model null -0.09, -0.16
-       and -0.09% from the transistors' (model.rst). The run on a copy with
-       0.3 ns of added skew has not been made.
+       and -0.09% from the transistors' (model.rst). On a copy with
+       0.29 ns of added skew at tt the model null moved +0.117% and the
+       transistors' +0.161%.
    * - DR-5
      - A 0.1% fine step from 9 fF MIM units on a full ring node needs over
        8 pF and 160 uA.

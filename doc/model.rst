@@ -208,3 +208,30 @@ offset are small: at 2.1 ns a percent the skew moves the model null by
 a period a percent at tt, by under 0.01%. The remainder is what the model leaves out: the OTA's finite gain
 and nonlinearity, charge injection that depends on the bridge signal, and
 parasitics outside the .ac.
+
+Added skew
+----------
+
+A copy of the project with tests/cases/dr4_added_skew.patch applied (150 fF
+on the gates of the chopper clock's output stage in rcref_driver) was run
+with the same command at tt. The skew parameter read 0.2945 ns against
+0.014 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Null
+     - Plain (kHz)
+     - Added skew (kHz)
+     - Move
+   * - Model
+     - 514.36
+     - 514.96
+     - +0.117%
+   * - Transistors
+     - 514.84
+     - 515.67
+     - +0.161%
+
+null_diff_pct went from -0.093 to -0.139%, so the model follows about
+three quarters of the transistors' move.

@@ -120,7 +120,7 @@ module rcref_model (
 
         // DCO: one frequency a code, taken at every rising edge
         forever begin
-            // polled, as the ring stops while ana_en is low
+            // polled, because Icarus never woke a wait on ana_en and the code
             if (ana_en !== 1'b1 || ^{coarse, fine} === 1'bx) begin
                 #1;
             end else begin
