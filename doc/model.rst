@@ -92,7 +92,8 @@ Bench
 ``signoff sim signoff/rcref.toml model --corner CORNER`` runs
 benches/model.tcl. It runs the block simulations two at a time, writes
 model.params into the run's folder, compiles the model with rtl/rcref_ctrl.sv
-and benches/model_tb.sv, and runs the model twice in lock mode and null mode.
+and benches/model_tb.sv, and runs the model once in lock mode and twice in
+null mode.
 The lock run loads code 512 in test mode, releases test, and runs 40 ms.
 The decisions of its last 10 ms are the settled part. The null runs follow
 the null bench, with the references forced to alternate and the DCO held at
@@ -132,8 +133,8 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/rcref.toml model --corner
-CORNER``, at commit 45b70cf for tt and at 6de8f58 for ss and ff, which
-differs from 45b70cf only in documents. The integrator core is extracted
+CORNER``, at commit 45b70cf for tt and at 2dcf5f3 for ss and ff, which
+differs from 45b70cf in documents and the planted fault alone. The integrator core is extracted
 and the other blocks are on their schematics. CPU time is the user and
 system time of the whole command, the ngspice runs included.
 
@@ -198,9 +199,9 @@ the null's neighbourhood within half a millisecond, but near the null the
 density moves only about 0.019 per 1% of frequency, so at the present loop
 gain of a sixteenth of a fine code a decision the last few tenths of a
 percent close with a time constant of several milliseconds. At ff code 512
-already lies within 0.2% of the lock. The two transistor null transients
-take about half of the bench's CPU time, the DCO's two chained sweeps a
-quarter.
+already lies within 0.2% of the lock. At tt the two transistor null transients
+took 41% of the bench's CPU time, the DCO's two chained sweeps 29% and the
+offset and gain runs 25%.
 
 The model null lies 0.09 to 0.16% below the transistors'. The skew and
 offset are small: at 2.1 ns a percent the skew moves the model null by
