@@ -194,12 +194,11 @@ system time of the whole command, the ngspice runs included.
      - 8.3
      - 7.5
 
-lock_ms misses its 5 ms aim at tt and ss. From code 512 the loop reaches
-the null's neighbourhood within half a millisecond, but near the null the
-density moves only about 0.019 per 1% of frequency, so at the present loop
-gain of a sixteenth of a fine code a decision the last few tenths of a
-percent close with a time constant of several milliseconds. At ff code 512
-already lies within 0.2% of the lock. At tt the two transistor null transients
+lock_ms misses its 5 ms aim at tt and ss. Code 512 lies 0.86% above the
+lock at tt, and near the null the density moves only about 0.019 per 1%
+of frequency, so at the present loop gain of a sixteenth of a fine code a
+decision the error closes with a time constant of about 11 ms. At ff code
+512 already lies within 0.2% of the lock. At tt the two transistor null transients
 took 41% of the bench's CPU time, the DCO's two chained sweeps 29% and the
 offset and gain runs 25%.
 
