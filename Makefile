@@ -9,7 +9,7 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all test check signoff clean dr1 offsets mismatch layout picture wake-closed-loop crossed profile model-params
+.PHONY: all test check signoff clean dr1 offsets mismatch layout picture wake-closed-loop crossed profile
 
 all: build/rcref_ctrl.vvp layout
 
@@ -182,6 +182,8 @@ profile: all
 # exits non-zero for the unmeasured null row, so the run is judged by the
 # file it leaves; signoff empties the run folder first.
 MODEL_RUN := build/signoff/rcref.sim.model/spec/model/tt
+
+.PHONY: model-params
 
 model-params: all
 	-MODEL_NO_NULL=1 signoff sim signoff/rcref.toml model --corner tt
