@@ -13,22 +13,22 @@ Equations
 
 The logic's drv_d, chin_d and chout_d pass the driver's retiming
 flip-flops, so the drive is high for n = 0 to 15, PHI0 for n = 7 to 22 and
-PHI1 for n = 9 to 24. The chop edges reach chin and chout at n = 2, one
-count after the logic's own period end. smp clocks the latch at n = 31,
+PHI1 for n = 9 to 24. Chop moves chin and chout at n = 2, two counts
+after the period end, because the chop register has no lead. smp clocks the latch at n = 31,
 and the decision enters the logic at n = 2.
 
 The drive v(dp) - v(dn) is a square wave of amplitude A (the supply),
 high for the first half of the period T = 32 t_c, where t_c is the present
 DCO cycle. With θ the drive phase, 2π over a period from the drive's rising
 edge, the bridge's differential output is summed over the odd harmonics
-to the 15th:
+to the 15th::
 
     v_d(θ) = A Σ_k 4/(πk) Im{H(k/T) e^{jkθ}},   k = 1, 3, ..., 15
 
 where H is the bridge's response (v(ap) - v(an)) / (v(dp) - v(dn)) from the
 open-chopper .ac, interpolated linearly in frequency. Over DCO cycle m of
 the period, with the input chopper's edges late by the skew τ, vod changes
-by
+by::
 
     Δv_od(m) = s G (T/2π) ∫ v_d(θ) dθ  from θ_m + δ  to  θ_{m+1} + δ,
     θ_m = 2πm/32,  δ = 2πτ/T
