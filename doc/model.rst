@@ -13,22 +13,22 @@ Equations
 
 The logic's drv_d, chin_d and chout_d pass the driver's retiming
 flip-flops, so the drive is high for n = 0 to 15, PHI0 for n = 7 to 22 and
-PHI1 for n = 9 to 24. The chop edges reach chin and chout at n = 2, one
-count after the logic's own period end. smp clocks the latch at n = 31,
+PHI1 for n = 9 to 24. Chop moves chin and chout at n = 2, two counts
+after the period end, because the chop register has no lead. smp clocks the latch at n = 31,
 and the decision enters the logic at n = 2.
 
 The drive v(dp) - v(dn) is a square wave of amplitude A (the supply),
 high for the first half of the period T = 32 t_c, where t_c is the present
 DCO cycle. With θ the drive phase, 2π over a period from the drive's rising
 edge, the bridge's differential output is summed over the odd harmonics
-to the 15th:
+to the 15th::
 
     v_d(θ) = A Σ_k 4/(πk) Im{H(k/T) e^{jkθ}},   k = 1, 3, ..., 15
 
 where H is the bridge's response (v(ap) - v(an)) / (v(dp) - v(dn)) from the
 open-chopper .ac, interpolated linearly in frequency. Over DCO cycle m of
 the period, with the input chopper's edges late by the skew τ, vod changes
-by
+by::
 
     Δv_od(m) = s G (T/2π) ∫ v_d(θ) dθ  from θ_m + δ  to  θ_{m+1} + δ,
     θ_m = 2πm/32,  δ = 2πτ/T
@@ -92,7 +92,8 @@ Bench
 ``signoff sim signoff/rcref.toml model --corner CORNER`` runs
 benches/model.tcl. It runs the block simulations two at a time, writes
 model.params into the run's folder, compiles the model with rtl/rcref_ctrl.sv
-and benches/model_tb.sv, and runs the model twice in lock mode and null mode.
+and benches/model_tb.sv, and runs the model once in lock mode and twice in
+null mode.
 The lock run loads code 512 in test mode, releases test, and runs 40 ms.
 The decisions of its last 10 ms are the settled part. The null runs follow
 the null bench, with the references forced to alternate and the DCO held at
@@ -132,8 +133,8 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/rcref.toml model --corner
-CORNER``, at commit 45b70cf for tt and at 6de8f58 for ss and ff, which
-differs from 45b70cf only in documents. The integrator core is extracted
+CORNER``, at commit 45b70cf for tt and at 2dcf5f3 for ss and ff, which
+differs from 45b70cf in documents and the planted fault alone. The integrator core is extracted
 and the other blocks are on their schematics. CPU time is the user and
 system time of the whole command, the ngspice runs included.
 
@@ -193,14 +194,13 @@ system time of the whole command, the ngspice runs included.
      - 8.3
      - 7.5
 
-lock_ms misses its 5 ms aim at tt and ss. From code 512 the loop reaches
-the null's neighbourhood within half a millisecond, but near the null the
-density moves only about 0.019 per 1% of frequency, so at the present loop
-gain of a sixteenth of a fine code a decision the last few tenths of a
-percent close with a time constant of several milliseconds. At ff code 512
-already lies within 0.2% of the lock. The two transistor null transients
-take about half of the bench's CPU time, the DCO's two chained sweeps a
-quarter.
+lock_ms misses its 5 ms aim at tt and ss. Code 512 lies 0.86% above the
+lock at tt, and near the null the density moves only about 0.019 per 1%
+of frequency, so at the present loop gain of a sixteenth of a fine code a
+decision the error closes with a time constant of about 11 ms. At ff code
+512 already lies within 0.2% of the lock. At tt the two transistor null transients
+took 41% of the bench's CPU time, the DCO's two chained sweeps 29% and the
+offset and gain runs 25%.
 
 The model null lies 0.09 to 0.16% below the transistors'. The skew and
 offset are small: at 2.1 ns a percent the skew moves the model null by
@@ -208,3 +208,30 @@ offset are small: at 2.1 ns a percent the skew moves the model null by
 a period a percent at tt, by under 0.01%. The remainder is what the model leaves out: the OTA's finite gain
 and nonlinearity, charge injection that depends on the bridge signal, and
 parasitics outside the .ac.
+
+Added skew
+----------
+
+A copy of the project with tests/cases/dr4_added_skew.patch applied (150 fF
+on the gates of the chopper clock's output stage in rcref_driver) was run
+with the same command at tt. The skew parameter read 0.2945 ns against
+0.014 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Null
+     - Plain (kHz)
+     - Added skew (kHz)
+     - Move
+   * - Model
+     - 514.36
+     - 514.96
+     - +0.117%
+   * - Transistors
+     - 514.84
+     - 515.67
+     - +0.161%
+
+null_diff_pct went from -0.093 to -0.139%, so the model follows about
+three quarters of the transistors' move.
