@@ -225,3 +225,8 @@ build/dr8.toml: signoff/rcref.toml signoff/rcref.limits.toml
 
 dr8: all build/dr8.toml
 	set -o pipefail; tclsh scripts/datasheet.tcl build/dr8.toml build/dr8 "tt_rclow tt_rchigh" 27 2>&1 | tee build/dr8.log
+
+# DR-3: the lock placed at fine 62 of coarse 8 on the typical model
+.PHONY: dr3
+dr3: all
+	set -o pipefail; tclsh scripts/dr3.tcl tests/cases/model_tt.params build/dr3 2>&1 | tee build/dr3.log

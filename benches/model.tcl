@@ -99,17 +99,7 @@ rcref::write_model_params $params [list \
 # as settled.
 set image [rcref::model_compile $dir]
 set run_ms 40.0
-set output [rcref::model_run $image $params +mode=lock +code=512 +trim=$trim +ms=$run_ms]
-if {![regexp -line {^release (\S+)$} $output -> release]} {
-    error "the model's lock run printed no release time"
-}
-set rows {}
-foreach {-> t code} [regexp -all -line -inline {^strobe (\S+) (\S+)$} $output] {
-    if {$t > $release} {
-        lappend rows [list $t $code]
-    }
-}
-set lock [rcref::lock_figures $rows $dco $release [expr {$release + 0.75e-3 * $run_ms}]]
+set lock [rcref::model_lock $image $params $dco $trim $run_ms]
 set model_null [rcref::model_null $image $params $computed]
 
 puts "locked = [dict get $lock locked]"

@@ -14,40 +14,14 @@ set run_ms 40.0
 file mkdir $out
 set out [file normalize $out]
 
-# DCO table of a parameter file, 1024 frequencies
-proc dco_table {params} {
-    set table [lrepeat 1024 ""]
-    set channel [open $params r]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^dco_hz (\d+) (\S+)$} $line -> code hz]} {
-            lset table $code $hz
-        }
-    }
-    close $channel
-    if {"" in $table} {
-        error "$params: the DCO table is not complete"
-    }
-    return $table
-}
-
-# settled frequency and code of a lock run at trim
+# Settled frequency, last code and lock flag of a lock run at trim. A run
+# that clamps at an end of the code range or has not settled still gives
+# its mean frequency, which the trim search can compare, and the flag says
+# so.
 proc lock_at {image params trim} {
     global run_ms
-    set output [rcref::model_run $image $params +mode=lock +code=512 +trim=$trim +ms=$run_ms]
-    if {![regexp -line {^release (\S+)$} $output -> release]} {
-        error "the lock run at trim $trim printed no release time"
-    }
-    set rows {}
-    foreach {-> t code} [regexp -all -line -inline {^strobe (\S+) (\S+)$} $output] {
-        if {$t > $release} {
-            lappend rows [list $t $code]
-        }
-    }
-    set figures [rcref::lock_figures $rows [dco_table $params] $release [expr {$release + 0.75e-3 * $run_ms}]]
-    if {![dict get $figures locked]} {
-        error "the model did not lock at trim $trim ($params)"
-    }
-    return [list [dict get $figures frequency] [lindex $rows end 1]]
+    set lock [rcref::model_lock $image $params [rcref::params_dco_table $params] $trim $run_ms]
+    return [list [dict get $lock frequency] [lindex [dict get $lock rows] end 1] [dict get $lock locked]]
 }
 
 # Block runs at every temperature, without the transistor null. Each
@@ -75,7 +49,7 @@ foreach corner $corners {
 # then the nearer of that word and the next one up.
 set image [rcref::model_compile [file join $out model]]
 set trims [open [file join $out trim.csv] w]
-puts $trims "corner,trim,frequency_hz,code"
+puts $trims "corner,trim,frequency_hz,code,locked"
 foreach corner $corners {
     set word 0
     for {set bit 7} {$bit >= 0} {incr bit -1} {
@@ -94,26 +68,26 @@ foreach corner $corners {
         }
     }
     set trim($corner) [expr {$word - 128}]
-    puts $trims [format "%s,%d,%.1f,%d" $corner $trim($corner) {*}$best]
-    puts [format "%s: trim %d, %.4f MHz at 27 C, code %d" $corner $trim($corner) [expr {1e-6 * [lindex $best 0]}] [lindex $best 1]]
+    puts $trims [format "%s,%d,%.1f,%d,%d" $corner $trim($corner) {*}$best]
+    puts [format "%s: trim %d, %.4f MHz at 27 C, code %d, locked %d" $corner $trim($corner) [expr {1e-6 * [lindex $best 0]}] {*}[lrange $best 1 2]]
 }
 close $trims
 
 # every temperature at trim 0 and at the corner's trim
 set table [open [file join $out frequency.csv] w]
-puts $table "corner,temp,untrimmed_hz,untrimmed_code,trimmed_hz,trimmed_code"
+puts $table "corner,temp,untrimmed_hz,untrimmed_code,untrimmed_locked,trimmed_hz,trimmed_code,trimmed_locked"
 foreach corner $corners {
     foreach temp $temperatures {
-        lassign [lock_at $image $params($corner,$temp) 0] f0 c0
-        lassign [lock_at $image $params($corner,$temp) $trim($corner)] f1 c1
-        puts $table [format "%s,%s,%.1f,%d,%.1f,%d" $corner $temp $f0 $c0 $f1 $c1]
-        puts [format "%s %5s C: %.4f MHz untrimmed (code %d), %.4f MHz trimmed (code %d)" \
-            $corner $temp [expr {1e-6 * $f0}] $c0 [expr {1e-6 * $f1}] $c1]
+        lassign [lock_at $image $params($corner,$temp) 0] f0 c0 l0
+        lassign [lock_at $image $params($corner,$temp) $trim($corner)] f1 c1 l1
+        puts $table [format "%s,%s,%.1f,%d,%d,%.1f,%d,%d" $corner $temp $f0 $c0 $l0 $f1 $c1 $l1]
+        puts [format "%s %5s C: %.4f MHz untrimmed (code %d, locked %d), %.4f MHz trimmed (code %d, locked %d)" \
+            $corner $temp [expr {1e-6 * $f0}] $c0 $l0 [expr {1e-6 * $f1}] $c1 $l1]
     }
     set codes [open [file join $out code_$corner.csv] w]
     puts $codes "code,frequency_hz"
     set code 0
-    foreach hz [dco_table $params($corner,27)] {
+    foreach hz [rcref::params_dco_table $params($corner,27)] {
         puts $codes "$code,$hz"
         incr code
     }

@@ -47,7 +47,7 @@ set curves {}
 set data ""
 set rows [csv_rows [file join $out frequency.csv]]
 foreach corner $corners {
-    foreach {column style label} {2 "dt 2" untrimmed 4 "dt 1" trimmed} {
+    foreach {column style label} {2 "dt 2" untrimmed 5 "dt 1" trimmed} {
         lappend curves "'-' using 1:2 with linespoints $style pt 7 ps 0.6 lw 1.5 lc rgb '[dict get $colours $corner]' title '$corner $label'"
         foreach row $rows {
             if {[lindex $row 0] eq $corner} {

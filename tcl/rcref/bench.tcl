@@ -657,6 +657,26 @@ proc rcref::model_run {image params args} {
     return $output
 }
 
+# Model lock run from code 512 at trim over run_ms milliseconds. Returns
+# the lock figures of its last quarter (rcref::lock_figures) with the
+# release time and the decisions after it as rows {t code}.
+proc rcref::model_lock {image params dco trim run_ms} {
+    set output [model_run $image $params +mode=lock +code=512 +trim=$trim +ms=$run_ms]
+    if {![regexp -line {^release (\S+)$} $output -> release]} {
+        error "the model's lock run printed no release time"
+    }
+    set rows {}
+    foreach {-> t code} [regexp -all -line -inline {^strobe (\S+) (\S+)$} $output] {
+        if {$t > $release} {
+            lappend rows [list $t $code]
+        }
+    }
+    set lock [lock_figures $rows $dco $release [expr {$release + 0.75e-3 * $run_ms}]]
+    dict set lock release $release
+    dict set lock rows $rows
+    return $lock
+}
+
 # model null: net charge over 16 drive periods with forced alternation at
 # 0.98 and 1.02 times computed, as for the transistors
 proc rcref::model_null {image params computed} {

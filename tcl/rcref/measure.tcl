@@ -7,7 +7,8 @@ namespace eval rcref {
         mean_period recentre_jump_pct chain_windows window_mean supply_pct_per_v \
         phase_sum reference_sum reference_null lock_points range_margin_steps \
         node_extremes poly_resistance_ratio dco_spot_codes bank_sums dco_table \
-        dco_table_error_pct lock_figures edge_skew integrator_gain
+        dco_table_error_pct lock_figures edge_skew integrator_gain \
+        params_dco_table after_lock_deviation code_wraps
 }
 
 # numeric table from ngspice wrdata or a hand-written case
@@ -812,4 +813,76 @@ proc rcref::integrator_gain {charge_positive charge_negative input seconds} {
         error "vod moved alike for both signs of the input"
     }
     return [expr {($charge_positive - $charge_negative) / (2.0 * $input * $seconds)}]
+}
+
+# DCO table of a model parameter file, 1024 frequencies in code order
+proc rcref::params_dco_table {path} {
+    if {![file exists $path]} {
+        error "no parameter file $path"
+    }
+    set table [lrepeat 1024 ""]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[string match "dco_hz *" $line]} {
+            if {![regexp {^dco_hz (\d+) (\S+)$} $line -> code hz] || $code > 1023
+                    || ![string is double -strict $hz] || $hz <= 0} {
+                error "$path: garbled line: $line"
+            }
+            lset table $code $hz
+        }
+    }
+    if {"" in $table} {
+        error "$path: the DCO table is not complete"
+    }
+    return $table
+}
+
+# Largest deviation of the decisions' frequencies from frequency, as a
+# fraction of it, from the first decision within tolerance onwards
+proc rcref::after_lock_deviation {rows table frequency tolerance} {
+    set worst ""
+    foreach row $rows {
+        set deviation [expr {[lindex $table [lindex $row 1]] / $frequency - 1.0}]
+        if {$worst eq "" && abs($deviation) > $tolerance} {
+            continue
+        }
+        if {$worst eq "" || abs($deviation) > abs($worst)} {
+            set worst $deviation
+        }
+    }
+    if {$worst eq ""} {
+        error "no decision came within $tolerance of $frequency"
+    }
+    return $worst
+}
+
+# Code steps that are neither a move of at most max_fine fine codes within
+# one coarse code nor a re-centre, coarse by one with fine moved back by
+# shift give or take max_fine
+proc rcref::code_wraps {codes shift max_fine} {
+    set wraps 0
+    set previous ""
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 1023} {
+            error "not a code: $code"
+        }
+        if {$previous ne ""} {
+            set coarse_step [expr {($code >> 6) - ($previous >> 6)}]
+            set fine_step [expr {($code & 63) - ($previous & 63)}]
+            if {$coarse_step == 0} {
+                set ok [expr {abs($fine_step) <= $max_fine}]
+            } elseif {abs($coarse_step) == 1} {
+                set ok [expr {abs($fine_step + $coarse_step * $shift) <= $max_fine}]
+            } else {
+                set ok 0
+            }
+            if {!$ok} {
+                incr wraps
+            }
+        }
+        set previous $code
+    }
+    return $wraps
 }
