@@ -1,6 +1,6 @@
-# The logic bench around the real-number model at the typical corner's
+# The logic bench around the real-number model, at the typical corner's
 # parameters and on two dies whose lock lies beyond the DCO's range, and
-# the reset test of rcref_ctrl alone. Any compile error, $fatal, crash or
+# the reset test of rcref_ctrl alone. A compile error, $fatal, crash or
 # missing count fails the bench.
 
 lappend auto_path [file join [file dirname [info script]] .. tcl]
@@ -17,12 +17,18 @@ set bench [rcref::icarus $dir logic_tb logic_tb \
 set reset [rcref::icarus $dir logic_reset_tb logic_reset_tb \
     [list $root/rtl/rcref_ctrl.sv $root/benches/logic_reset_tb.sv]]
 
+# Dies whose DCO runs 0.8 and 1.25 times as fast as the typical one put
+# the lock above the top and below the bottom of the range.
+set typical $root/tests/cases/model_tt.params
+set slow [rcref::scaled_params $typical [file join $dir model_dco_slow.params] 0.8]
+set fast [rcref::scaled_params $typical [file join $dir model_dco_fast.params] 1.25]
+
 # two runs at a time
 set runs [list \
-    main [list $bench +case=main +model_params=$root/tests/cases/model_tt.params] \
+    main [list $bench +case=main +model_params=$typical] \
     reset [list $reset] \
-    clamp_top [list $bench +case=clamp_top +model_params=$root/tests/cases/model_dco_slow.params] \
-    clamp_bottom [list $bench +case=clamp_bottom +model_params=$root/tests/cases/model_dco_fast.params]]
+    clamp_top [list $bench +case=clamp_top +model_params=$slow] \
+    clamp_bottom [list $bench +case=clamp_bottom +model_params=$fast]]
 
 set logs [dict create]
 foreach {name_a args_a name_b args_b} $runs {

@@ -36,6 +36,9 @@ module logic_tb;
     realtime time_log [0:MOST-1];
     bit watch_steps = 1'b0;
 
+    // A step of the high gear can move the code by two.
+    int most_step = 2;
+
     always @(posedge bit_strobe) begin
         #1;
         // Icarus 13 reads $isunknown of a concatenation as 1, so each
@@ -47,10 +50,11 @@ module logic_tb;
             code_log[count] = code_out;
             bit_log[count] = bit_out;
             time_log[count] = $realtime;
-            if (watch_steps && count > 0 && (position_log[count] - position_log[count - 1] > 1
-                                             || position_log[count - 1] - position_log[count] > 1))
+            if (watch_steps && count > 0 && (position_log[count] - position_log[count - 1] > most_step
+                                             || position_log[count - 1] - position_log[count] > most_step))
                 check(1'b0, $sformatf("code moved from %0d to %0d in one period",
                                       code_log[count - 1], code_log[count]));
+            most_step = model.ctrl.high_gear ? 2 : 1;
             count++;
         end else begin
             check(1'b0, "period log full");
@@ -203,18 +207,18 @@ module logic_tb;
         first = count;
         test = 1'b0;
         watch_steps = 1'b1;
-        settle(6000, "lock from 512 at trim 0", f_trim0);
+        settle(4000, "lock from 512 at trim 0", f_trim0);
         $display("lock from 512 at trim 0: within +-0.2%% after %.3f ms", lock_ms(first, f_trim0));
         locked = code_out;
 
         // trim moves the lock point
         trim = -8'sd33;
         first = count;
-        settle(5000, "trim -33", f_low);
+        settle(4000, "trim -33", f_low);
         $display("trim -33: within +-0.2%% after %.3f ms", lock_ms(first, f_low));
         check(f_low < f_trim0 * 0.97, $sformatf("trim -33 lowers the frequency (%.6f MHz)", f_low * 1e-6));
         trim = 8'sd20;
-        settle(5000, "trim +20", f_high);
+        settle(4000, "trim +20", f_high);
         check(f_high > f_trim0 * 1.02, $sformatf("trim +20 raises the frequency (%.6f MHz)", f_high * 1e-6));
         trim = 8'd0;
         settle(4000, "trim back to 0", f_trim0);
@@ -276,7 +280,7 @@ module logic_tb;
         test = 1'b0;
         run_periods(8);
         watch_strobe = 1'b1;
-        settle(1500, "lock after test mode", f_trim0);
+        settle(4000, "lock after test mode", f_trim0);
         watch_strobe = 1'b0;
 
         // disable at several counter phases
@@ -353,7 +357,7 @@ module logic_tb;
         start;
         trim = push;
         watch_steps = 1'b1;
-        run_periods(8000);
+        run_periods(3000);
         at_end = 0;
         for (int k = count - 512; k < count; k++) at_end += (code_log[k] == end_code);
         check(at_end == 512, $sformatf("code held at %0d over 512 periods (%0d)", end_code, at_end));

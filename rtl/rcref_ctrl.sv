@@ -24,6 +24,7 @@ module rcref_ctrl (
 );
 
     localparam logic [2:0] WAKE_PERIODS = 3'd4;
+    localparam logic [11:0] GEAR_UPDATES = 12'd2048;
     // fine window and the designed coarse-to-fine ratio
     localparam logic signed [7:0] FINE_HIGH = 8'sd52;
     localparam logic signed [7:0] FINE_LOW = 8'sd12;
@@ -190,6 +191,9 @@ module rcref_ctrl (
     // Loaded at n = 16, far from the update at n = 2, and only while active,
     // because the edge after run clears may be a short one.
     logic [7:0] trim_meta, trim_s, trim_last, trim_q;
+    logic       trim_take;
+
+    assign trim_take = active && n == 5'd16 && trim_s == trim_last;
 
     always_ff @(posedge clk or negedge rst_s_n)
         if (!rst_s_n) begin
@@ -201,7 +205,7 @@ module rcref_ctrl (
             trim_meta <= trim;
             trim_s <= trim_meta;
             trim_last <= trim_s;
-            if (active && n == 5'd16 && trim_s == trim_last) trim_q <= trim_s;
+            if (trim_take) trim_q <= trim_s;
         end
 
     // loop integrator on separate coarse and fine fields
@@ -211,13 +215,26 @@ module rcref_ctrl (
     logic [10:0] fraction;
     logic       update;
     logic signed [9:0] step;
+    logic [11:0] gear_count;
+    logic       high_gear;
     logic signed [18:0] sum;
     logic signed [7:0] whole;
 
     assign update = active && en_s && !wake && !test_s && n == 5'd2;
     assign step = 10'sd128 + $signed({{2{trim_q[7]}}, trim_q}) - (bit_q ? 10'sd256 : 10'sd0);
-    assign sum = $signed({2'b00, fine_q, fraction}) + $signed({{9{step[9]}}, step});
+    assign sum = $signed({2'b00, fine_q, fraction})
+               + (high_gear ? $signed({{5{step[9]}}, step, 4'b0000}) : $signed({{9{step[9]}}, step}));
     assign whole = sum[18:11];
+
+    // Two-step gear: 16 K for the first updates after reset, test mode or a
+    // new trim, then K. Parking ends the high gear, so that a wake resumes
+    // at K and holds the kept code.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) gear_count <= GEAR_UPDATES;
+        else if (test_s || (trim_take && trim_s != trim_q)) gear_count <= GEAR_UPDATES;
+        else if (run && !en_s && n == 5'd15) gear_count <= 12'd0;
+        else if (update && high_gear) gear_count <= gear_count - 12'd1;
+    assign high_gear = gear_count != 12'd0;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

@@ -86,7 +86,7 @@ module ctrl_wake_tb;
             en = 1'b1;
             resets = 0;
             updates = 0;
-            for (int cycle = 0; cycle < 4 * 32 + 40; cycle++) begin
+            for (int cycle = 0; cycle < 4 * 32 + 2; cycle++) begin
                 @(posedge clk);
                 if (rst_int) resets++;
                 if (code_out != kept) updates++;

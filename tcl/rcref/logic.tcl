@@ -1,7 +1,7 @@
 package provide rcref::logic 1.0
 
 namespace eval rcref {
-    namespace export icarus vvp_start vvp_finish count testbench_failures
+    namespace export icarus vvp_start vvp_finish count testbench_failures scaled_params
 }
 
 # Compiles sources (relative to the project's root) with Icarus into
@@ -59,4 +59,40 @@ proc rcref::testbench_failures {log} {
         error "the testbench made no checks"
     }
     return [rcref::count $log failures]
+}
+
+# A copy of a model parameter file with every DCO frequency times factor,
+# for a die whose lock lies beyond an end of the DCO's range. The source
+# must hold one dco_hz line for each of the 1024 codes.
+proc rcref::scaled_params {source target factor} {
+    if {![string is double -strict $factor] || $factor <= 0} {
+        error "factor must be a positive number: $factor"
+    }
+    set channel [open $source r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set codes [dict create]
+    set out [list "# $source with every dco_hz times $factor"]
+    foreach line $lines {
+        if {[regexp {^\s*dco_hz\M} $line]} {
+            if {[llength $line] != 3 || ![string is integer -strict [lindex $line 1]]
+                    || ![string is double -strict [lindex $line 2]]} {
+                error "garbled dco_hz line in $source: $line"
+            }
+            lassign $line -> code hz
+            if {$code < 0 || $code > 1023 || [dict exists $codes $code]} {
+                error "dco_hz code $code out of range or repeated in $source"
+            }
+            dict set codes $code 1
+            set line [format "dco_hz %d %.9e" $code [expr {$hz * $factor}]]
+        }
+        lappend out $line
+    }
+    if {[dict size $codes] != 1024} {
+        error "$source holds [dict size $codes] dco_hz codes, not 1024"
+    }
+    set channel [open $target w]
+    puts -nonewline $channel [join $out \n]
+    close $channel
+    return $target
 }
