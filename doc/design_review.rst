@@ -100,13 +100,19 @@ signoff/pending.
        the density reaches 0 at 0.78.
      - medium
      - The datasheet states the trimmable window and the code clamps.
-     - Waits for trim and the model (pending ``trim``).
+     - The logic bench drives the code into both clamps on dies whose
+       lock lies beyond the DCO's range, and it never wraps (Loop logic,
+       section Logic bench). The trimmed model runs wait for the one-point
+       trim (pending ``datasheet``).
    * - DR-9
      - A trim write near the update edge can mix bits across a carry.
      - low
      - trim passes a synchroniser and loads at n = 16 when two samples
        agree.
-     - Waits for trim (pending ``trim``).
+     - The logic bench toggles trim between 127 and -128 on every edge
+       from n = 0 to 4 for 1200 periods and changes it on every edge for
+       64 periods. The code moves by at most one step a period, and the
+       toggled word is never loaded (Loop logic, section Logic bench).
    * - DR-10
      - The attenuator's 1 Mohm load raises the null to 1.075/(2 pi R C).
      - note
