@@ -33,6 +33,7 @@ module logic_tb;
     int position_log [0:MOST-1];
     int code_log [0:MOST-1];
     bit bit_log [0:MOST-1];
+    bit reference_log [0:MOST-1];
     realtime time_log [0:MOST-1];
     bit watch_steps = 1'b0;
 
@@ -49,6 +50,7 @@ module logic_tb;
             position_log[count] = position(code_out);
             code_log[count] = code_out;
             bit_log[count] = bit_out;
+            reference_log[count] = model.ctrl.ref_sel;
             time_log[count] = $realtime;
             if (watch_steps && count > 0 && (position_log[count] - position_log[count - 1] > most_step
                                              || position_log[count - 1] - position_log[count] > most_step))
@@ -171,14 +173,28 @@ module logic_tb;
         run_periods(2);
     endtask
 
+    // cycles of rst_int over the next periods
+    task automatic count_resets(input int periods, output int cycles);
+        cycles = 0;
+        fork
+            run_periods(periods);
+            forever begin
+                @(posedge clk_out);
+                #1 if (model.ctrl.rst_int) cycles++;
+            end
+        join_any
+        disable fork;
+    endtask
+
     task automatic load_code(input logic [9:0] code);
+        int cycles;
         watch_steps = 1'b0;
         code_in = code;
         load = 1'b1;
-        run_periods(2);
+        count_resets(3, cycles);
         load = 1'b0;
         check(code_out === code, $sformatf("load takes code_in %0d (code_out %0d)", code, code_out));
-        run_periods(1);
+        check(cycles == 32, $sformatf("a load resets the integrator for one period (%0d cycles)", cycles));
         watch_steps = 1'b1;
     endtask
 
@@ -226,15 +242,7 @@ module logic_tb;
 
         // test mode freezes the code and requests the integrator reset
         test = 1'b1;
-        reset_cycles = 0;
-        fork
-            run_periods(3);
-            forever begin
-                @(posedge clk_out);
-                #1 if (model.ctrl.rst_int) reset_cycles++;
-            end
-        join_any
-        disable fork;
+        count_resets(3, reset_cycles);
         check(reset_cycles == 32, $sformatf("test entry resets the integrator for one period (%0d cycles)",
                                             reset_cycles));
         frozen = code_out;
@@ -255,6 +263,8 @@ module logic_tb;
         ones = 0;
         for (int k = first; k < count; k++) ones += bit_log[k];
         check(ones >= 15, $sformatf("force_alt above the lock gives ones (%0d of 16)", ones));
+        for (int k = first + 1; k < count; k++)
+            check(reference_log[k] != reference_log[k - 1], "force_alt alternates the reference");
         force_alt = 1'b0;
         run_periods(4);
         first = count;
