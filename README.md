@@ -36,7 +36,7 @@ after Accelerated Aging" (sections II.A and II.C).
 | rcref_latch | circuits/rcref_latch.spice | StrongARM comparator and SR latch |
 | rcref_dco | circuits/rcref_dco.spice | Three-stage RC-loaded inverter ring with lvt sense and driver chains, MOS capacitors that hold it on the bridge over process and supply, stage 1 scaled from stage 2 by four, 4-bit coarse and 6-bit fine banks of identical MIM units on the ring nodes (a coarse step is 36 fine steps) held closed while disabled, whose gates take a new code only in a window that opens as their node turns upwards |
 | rcref_analog | circuits/rcref_analog.spice | The cells above joined as on the macro, included by the whole-circuit benches |
-| rcref_ctrl | rtl/rcref_ctrl.sv | Counter and timing, run and wake, test mode, decision register, synchronised trim, loop integrator with a two-step gear (doc/logic.rst) |
+| rcref_ctrl | rtl/rcref_ctrl.sv | Counter and timing, run and wake, test mode, decision register, synchronised trim, loop integrator with a two-step gear, described in Loop logic |
 
 ## Macro pins
 
