@@ -231,7 +231,7 @@ module rcref_ctrl (
     // at K and holds the kept code.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) gear_count <= GEAR_UPDATES;
-        else if (test_s || (trim_take && trim_s != trim_q)) gear_count <= GEAR_UPDATES;
+        else if ((run && test_s) || (trim_take && trim_s != trim_q)) gear_count <= GEAR_UPDATES;
         else if (run && !en_s && n == 5'd15) gear_count <= 12'd0;
         else if (update && high_gear) gear_count <= gear_count - 12'd1;
     assign high_gear = gear_count != 12'd0;
