@@ -94,10 +94,6 @@ module logic_tb;
         wait (count >= target);
     endtask
 
-    task automatic run_cycles(input int cycles);
-        repeat (cycles) @(posedge clk_out);
-    endtask
-
     // counter phase n from the strobe, which rises as n becomes 2
     task automatic wait_phase(input int phase);
         @(posedge bit_strobe);
@@ -214,7 +210,6 @@ module logic_tb;
     int first;
     logic [9:0] locked, frozen, kept, stopped_code;
     int reset_cycles, edges, ones;
-    realtime t_fall;
 
     task automatic main_case;
         start;
@@ -298,14 +293,11 @@ module logic_tb;
             wait_phase(phase);
             kept = code_out;
             en = 1'b0;
-            t_fall = $realtime;
             edges = 0;
             fork
-                begin : counting
-                    forever begin
-                        @(posedge clk_out);
-                        edges++;
-                    end
+                forever begin
+                    @(posedge clk_out);
+                    edges++;
                 end
                 #5000;
             join_any
