@@ -167,9 +167,9 @@ code.
 
 The lock times are from code 512 at trim 0 to the last period outside ±0.2%
 of the frequency settled after 25000 periods. They were taken on the model
-(models/rcref_model.sv at 6de8f58) with the parameters of
-``signoff sim signoff/rcref.toml model --corner tt``, and on copies with
-every DCO frequency scaled by 0.876 and 1.078.
+with tests/cases/model_tt.params (written by ``make model-params`` at
+3d03364), and on copies of it with every DCO frequency scaled by 0.876 and
+1.078.
 
 Trim
 ----
@@ -185,9 +185,9 @@ clears can be a short one. A new trim reaches the loop within two drive
 periods.
 
 A trim step moves mu_t by 1/256. The density moves about 0.021 for each 1%
-of frequency near the null, so a trim step is about 0.19%. On the model at
-tt, trim -33 moved the settled frequency from 16.452 to 15.436 MHz and
-trim +20 to 17.103 MHz.
+of frequency near the null, so a trim step is about 0.19%. In the logic
+bench's run at 13d9848, trim -33 moved the settled frequency from 16.452 to
+15.436 MHz and trim +20 to 17.103 MHz.
 
 Logic bench
 -----------
@@ -252,3 +252,12 @@ does and every input changes at random. It applies 302 resets of random
 length at random moments and reads the outputs at every change and every
 5 ns from the first reset on. An unknown is read again 1 ps later, so that
 the order of events within a time step does not count.
+
+Results
+-------
+
+``signoff sim signoff/rcref.toml logic --corner tt`` at 13d9848 met both rows.
+The main run made 134809 checks without a failure, each clamp run reached
+its end within 224 periods and held it, and the reset test saw no unknown
+output over its 302 resets. The whole bench took 42 s. A copy with
+tests/cases/fault_trim_sign.patch applied counted 92 failures.

@@ -29,7 +29,7 @@ proc rcref::vvp_finish {channel dir name} {
     puts -nonewline $channel_log $output
     close $channel_log
     if {[catch {close $channel} message]} {
-        error "vvp failed for $name: [string range $message end-2000 end]"
+        error "vvp failed for $name: $message\n[string range $output end-2000 end]"
     }
     return $output
 }
