@@ -36,7 +36,7 @@ set table [rcref::params_dco_table $scaled]
 set lock [rcref::model_lock $image $scaled $table 0 $run_ms]
 set rows [dict get $lock rows]
 set codes [lmap row $rows {lindex $row 1}]
-set deviation [rcref::after_lock_deviation $rows $table [dict get $lock frequency] 0.003]
+set deviation [rcref::after_lock_deviation $rows $table [dict get $lock frequency]]
 puts [format "scale = %.5f" $scale]
 puts "locked = [dict get $lock locked]"
 puts [format "freq_mhz = %.5f" [expr {1e-6 * [dict get $lock frequency]}]]

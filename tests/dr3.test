@@ -43,22 +43,22 @@ test params-garbled {a garbled frequency fails} -body {
     rcref::params_dco_table [write_params garbled.params {"dco_hz 0 fast"}]
 } -returnCodes error -match glob -result {*garbled line*}
 
-test deviation-known {from the first decision within 0.3%, the worst is +0.198%} -body {
+test deviation-known {from first lock on, the worst is +0.198%} -body {
     # code 0 lies -0.99% from a 1.01 MHz lock and comes first, then codes
-    # 10, 12 and 9 lie at 0, +0.198% and -0.099%
-    set rows {{1 0} {2 10} {3 12} {4 9} {5 10}}
-    format %.5f [rcref::after_lock_deviation $rows [ramp_table] 1.01e6 0.003]
+    # 5, 10, 12 and 9 lie at -0.495%, 0, +0.198% and -0.099%
+    set rows {{1 0} {2 5} {3 10} {4 12} {5 9} {6 10}}
+    format %.5f [rcref::after_lock_deviation $rows [ramp_table] 1.01e6]
 } -result 0.00198
 
-test deviation-sign {a worst below the lock keeps its sign, in either order} -body {
-    set a [rcref::after_lock_deviation {{1 10} {2 8} {3 11}} [ramp_table] 1.01e6 0.003]
-    set b [rcref::after_lock_deviation {{1 10} {2 11} {3 8}} [ramp_table] 1.01e6 0.003]
+test deviation-sign {from above, a worst below the lock keeps its sign, in either order} -body {
+    set a [rcref::after_lock_deviation {{1 20} {2 10} {3 8} {4 11}} [ramp_table] 1.01e6]
+    set b [rcref::after_lock_deviation {{1 20} {2 11} {3 8} {4 10}} [ramp_table] 1.01e6]
     list [format %.5f $a] [format %.5f $b]
 } -result {-0.00198 -0.00198}
 
-test deviation-never {no decision within the band fails} -body {
-    rcref::after_lock_deviation {{1 0} {2 100}} [ramp_table] 1.01e6 0.003
-} -returnCodes error -match glob -result {no decision came within*}
+test deviation-never {decisions that never reach the lock fail} -body {
+    rcref::after_lock_deviation {{1 0} {2 5}} [ramp_table] 1.01e6
+} -returnCodes error -match glob -result {the decisions never reached*}
 
 test wraps-none {steps of two fine codes and a re-centre are no wraps} -body {
     # 8,50 -> 8,52 -> 9,16 -> 9,14 -> 8,50

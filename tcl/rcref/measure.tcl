@@ -840,12 +840,17 @@ proc rcref::params_dco_table {path} {
 }
 
 # Largest deviation of the decisions' frequencies from frequency, as a
-# fraction of it, from the first decision within tolerance onwards
-proc rcref::after_lock_deviation {rows table frequency tolerance} {
+# fraction of it, from first lock on: the first decision that reaches
+# frequency from the side on which the run started
+proc rcref::after_lock_deviation {rows table frequency} {
+    set start ""
     set worst ""
     foreach row $rows {
         set deviation [expr {[lindex $table [lindex $row 1]] / $frequency - 1.0}]
-        if {$worst eq "" && abs($deviation) > $tolerance} {
+        if {$start eq ""} {
+            set start $deviation
+        }
+        if {$worst eq "" && $deviation * $start > 0} {
             continue
         }
         if {$worst eq "" || abs($deviation) > abs($worst)} {
@@ -853,7 +858,7 @@ proc rcref::after_lock_deviation {rows table frequency tolerance} {
         }
     }
     if {$worst eq ""} {
-        error "no decision came within $tolerance of $frequency"
+        error "the decisions never reached $frequency"
     }
     return $worst
 }
