@@ -11,3 +11,5 @@ Fix: a two-step gear in rcref_ctrl multiplies the step by 16 for the first
 2048 updates after reset, test mode or a new trim. The same runs locked in
 1.1, 2.9 and 3.0 ms. A gain of 8, which keeps every step under one fine
 code, left 11.3 and 12.5 ms on the scaled dies with the same 2048 updates.
+The model bench's lock_ms went from 12.59, 21.04 and 0.14 ms at tt, ss and
+ff to 1.17, 1.66 and 0.14 ms.
