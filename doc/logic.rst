@@ -174,8 +174,8 @@ with tests/cases/model_tt.params (written by ``make model-params`` at
 The model bench's own lock run, with the blocks on their schematics
 (``MODEL_NO_NULL=1 signoff sim signoff/rcref.toml model --corner CORNER``
 at ff1c4a3), gave lock_ms of 1.17, 1.66 and 0.14 ms at tt, ss and ff with
-the gear, against 12.59, 21.04 and 0.14 ms at K alone (Real-number model, section
-Results).
+the gear, against 12.59, 21.04 and 0.14 ms at K alone (Real-number model,
+section Results).
 
 Trim
 ----
