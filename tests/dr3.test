@@ -15,11 +15,7 @@ proc ramp_table {} {
 }
 
 proc write_params {name lines} {
-    set path [file join [temporaryDirectory] $name]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    return [makeFile [join $lines \n] $name]
 }
 
 test params-table {the DCO table of a parameter file in code order} -body {
