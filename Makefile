@@ -9,9 +9,9 @@ MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all test check signoff clean dr1 offsets mismatch layout picture wake-closed-loop crossed profile
+.PHONY: all test check signoff clean dr1 offsets mismatch layout picture wake-closed-loop crossed profile flow
 
-all: build/rcref_ctrl.vvp layout
+all: build/rcref_ctrl.vvp layout flow
 
 layout: build/layout/rcref_integrator.gds
 
@@ -23,6 +23,14 @@ build/layout/rcref_integrator.gds: layout/rcref_integrator.tcl
 # the layout picture in doc/ is committed; remake it after a layout change
 picture: build/layout/rcref_integrator.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/rcref_integrator.gds doc/rcref_integrator_layout.png
+
+# routed loop logic, ORFS on two cores, every file under build/flow
+FLOW_RESULTS := build/flow/results/sky130hd/rcref_ctrl/base
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb: rtl/rcref_ctrl.sv flow/config.mk flow/rcref_ctrl.sdc flow/run.sh
+	flow/run.sh
 
 build/rcref_ctrl.vvp: rtl/rcref_ctrl.sv benches/cosim/rcref_ctrl_cosim.sv
 	@mkdir -p build
