@@ -27,10 +27,18 @@ picture: build/layout/rcref_integrator.gds
 # routed loop logic, ORFS on two cores, every file under build/flow
 FLOW_RESULTS := build/flow/results/sky130hd/rcref_ctrl/base
 
-flow: $(FLOW_RESULTS)/6_final.odb
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+flow: $(FLOW_RESULTS)/6_final.odb build/ctrl_power.vvp
 
 $(FLOW_RESULTS)/6_final.odb: rtl/rcref_ctrl.sv flow/config.mk flow/rcref_ctrl.sdc flow/run.sh
 	flow/run.sh
+
+# gate-level workload for the logic's power; the cell models' flip-flops
+# take 1 ns so that the zero-delay clock tree can't race them
+build/ctrl_power.vvp: $(FLOW_RESULTS)/6_final.odb tests/ctrl_power_tb.sv
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ -s ctrl_power_tb tests/ctrl_power_tb.sv \
+	    $(FLOW_RESULTS)/6_final.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
 build/rcref_ctrl.vvp: rtl/rcref_ctrl.sv benches/cosim/rcref_ctrl_cosim.sv
 	@mkdir -p build
