@@ -24,7 +24,7 @@ build/layout/rcref_integrator.gds: layout/rcref_integrator.tcl
 picture: build/layout/rcref_integrator.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/rcref_integrator.gds doc/rcref_integrator_layout.png
 
-# routed loop logic, ORFS on two cores, every file under build/flow
+# routed loop logic, ORFS on one thread, every file under build/flow
 FLOW_RESULTS := build/flow/results/sky130hd/rcref_ctrl/base
 
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog

@@ -7,8 +7,8 @@ set dir $env(SIGNOFF_DIR)
 set odb [rcref::built_file [file join $rcref::flow_results 6_final.odb]]
 set drc [rcref::built_file [file join $rcref::flow_reports 5_route_drc.rpt]]
 
-# ss at 1.62 V and -40 C, ff at 1.98 V and 85 C, nearest served; the 5%
-# derate is set in the SDC
+# nearest Liberty to ss at 1.62 V and -40 C, and to ff at 1.98 V and 85 C
+# (the SDC sets the 5% derate)
 set corners {slow ss_n40C_1v60 fast ff_100C_1v95}
 
 set setup {}

@@ -1,11 +1,11 @@
 #!/usr/bin/env bash
-# rcref_ctrl through ORFS on sky130hd; everything it writes stays in build/flow
+# rcref_ctrl through ORFS on sky130hd, every file it writes under build/flow
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
 export PROJECT_ROOT=$PWD
 export WORK_HOME=$PWD/build/flow
-export NUM_CORES=2
+export NUM_CORES=1
 
 rm -rf "$WORK_HOME" && mkdir -p "$WORK_HOME"
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$WORK_HOME" finish \

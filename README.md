@@ -149,7 +149,7 @@ reason.
 Set-up and the test command:
 
 ```
-make          # builds the logic image for ngspice's d_cosim and the integrator's GDS
+make          # builds the logic image for ngspice's d_cosim, the integrator's GDS and the routed loop logic (doc/flow.rst)
 make check    # measurement and logic tests, then signoff run on each configuration
 ```
 
