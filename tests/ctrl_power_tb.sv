@@ -4,14 +4,15 @@
 // trim 0, and the decisions of a loop locked at a fractional code near the
 // reset code. Each smp edge draws the next decision from a first-order
 // modulator whose density moves 0.0019 per fine code (0.019 per 1% of
-// frequency, 0.1% a fine step). The run dumps every net from the ninth to
-// the 72nd drive period to +vcd at the clock period +period_ns.
+// frequency, 0.1% a fine step). The run dumps every net over 64 drive
+// periods to +vcd at the clock period +period_ns, once the loop's gear has
+// dropped to K after its first 2048 updates.
 module ctrl_power_tb;
 
     localparam int FINE_SHIFT = 36;
     localparam real LOCK_CODE = 8 * FINE_SHIFT + 32.3;
     localparam real DENSITY_PER_CODE = 0.0019;
-    localparam int START_PERIOD = 8;
+    localparam int START_PERIOD = 2064;
     localparam int DUMP_PERIODS = 64;
 
     real period_ns;
