@@ -118,8 +118,9 @@ enabled_current adds the routed logic's current (logic_ua) to the analog
 current on transistors (analog_ua). Its transient measures the DCO period
 over 100 cycles from 6 us (period_ns). The routed netlist then runs in
 Icarus at that period with the kit's cell models (build/ctrl_power.vvp,
-built by make from tests/ctrl_power_tb.sv) and dumps every net from the
-9th to the 72nd drive period. OpenROAD reads that VCD with the tt Liberty
+built by make from tests/ctrl_power_tb.sv) and dumps every net over 64
+drive periods, once the loop's gear has dropped to K after its first 2048
+updates. OpenROAD reads that VCD with the tt Liberty
 (tt_025C_1v80), the routed parasitics and the clock at the measured period,
 and logic_ua is its total power over 1.8 V. total_ua is the sum of the two.
 
@@ -142,9 +143,10 @@ is divided by 1.95 V. It errs high, because 100 C leaks more than 85 C.
 Results
 -------
 
-The flow was run by ``make all`` at commit f9ded1b, which holds the trim
-port. Each figure below comes from ``signoff sim signoff/rcref.toml BENCH
---corner CORNER`` on that build, for the bench and corner named.
+The flow was run by ``make all`` at commit 9f089db, which holds the trim
+port and the loop's two-step gear. Each figure below comes from ``signoff
+sim signoff/rcref.toml BENCH --corner CORNER`` on that build, for the bench
+and corner named.
 
 .. list-table::
    :header-rows: 1
@@ -154,11 +156,11 @@ port. Each figure below comes from ``signoff sim signoff/rcref.toml BENCH
      - Bench and corner
      - Limit
    * - setup_slack_ns
-     - 1.8992 ns (slow, dec to bit_out)
+     - 1.5644 ns (slow, dec to bit_out)
      - flow, tt
      - at least 0
    * - hold_slack_ns
-     - 0.1897 ns (fast, removal at trim_last)
+     - 0.1197 ns (fast, removal at n[4])
      - flow, tt
      - at least 0
    * - violations
@@ -174,11 +176,11 @@ port. Each figure below comes from ``signoff sim signoff/rcref.toml BENCH
      - enabled_current, tt
      -
    * - logic_ua
-     - 57.049 uA
+     - 62.628 uA
      - enabled_current, tt
      -
    * - total_ua
-     - 166.50 uA
+     - 172.08 uA
      - enabled_current, tt
      - at most 180
    * - analog_ua
@@ -186,26 +188,28 @@ port. Each figure below comes from ``signoff sim signoff/rcref.toml BENCH
      - disabled_current, ff
      - at most 1
    * - logic_leakage_ua
-     - 3.308 uA
+     - 3.7737 uA
      - disabled_current, ff
      -
 
-The worst setup slack at the fast corner is 2.666 ns and the worst hold
-slack at the slow corner 0.390 ns. On the four outputs into the retiming
-flip-flops the least setup slack is 20.33 ns (slow) and the least hold
-slack 0.256 ns (fast). The router's last pass left no violation and
-check_antennas found none.
+The worst setup slack at the fast corner is 2.629 ns and the worst hold
+slack at the slow corner 0.131 ns. On the four outputs into the retiming
+flip-flops the least setup slack is 20.3 ns (slow) and the least hold
+slack 0.272 ns (fast). The router's last pass left no violation and
+check_antennas found none. The block holds 98 flip-flops.
 
-The logic draws 57.0 uA against its budget of 35 uA. Its flip-flops are
-clocked on every DCO cycle, and their own cells take 35.0 uA at this
-period. The budget's total of 131 uA left 49 uA below the 180 uA limit, and
-the analog blocks' excess (109.45 uA against 96 uA) and the logic's
-together leave 13.5 uA of it. The routed logic's leakage at ff is over three
-times the disabled analog current, which the disabled row does not count.
+The logic draws 62.6 uA against its budget of 35 uA. Its flip-flops are
+clocked on every DCO cycle, and their own cells take 39.9 uA at this period
+and the clock tree 20.2 uA. The budget's total of 131 uA left 49 uA below
+the 180 uA limit, and the analog blocks' excess (109.45 uA against 96 uA)
+and the logic's together leave 7.9 uA of it. The routed logic's leakage at
+ff is over seven times the disabled analog current, which the disabled row
+does not count.
 
-The flow took 204 s on one thread (3.4 CPU-minutes), of which pin access
+The flow took 222 s on one thread (3.7 CPU-minutes), of which pin access
 took about 60 s in each of global and detailed routing. An earlier run on
-two threads, with the tree builder's own buffers, took 171 s of wall time
-and 4.3 CPU-minutes. The flow bench takes about 3 CPU-seconds.
-enabled_current took 10.6 CPU-minutes at tt, nearly all of it in the
-transient, since the gate-level run and the power session take about 3 s.
+two threads, before the gear and with the tree builder's own buffers, took
+171 s of wall time and 4.3 CPU-minutes. The flow bench takes about 3
+CPU-seconds. enabled_current took 14.1 CPU-minutes at tt, nearly all of it
+in the transient, since the gate-level run and the power session take
+about 5 s.

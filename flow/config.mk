@@ -15,6 +15,6 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.55
 
-# The tree builder's own choice, nine clkbuf_16 for 86 flip-flops, drew
-# 12.8 uA more at the DCO's typical period than these.
+# The tree builder's own choice, clkbuf_16 throughout, drew 12.8 uA more at
+# the DCO's typical period than these (doc/failures/logic-power.rst).
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
