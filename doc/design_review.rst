@@ -61,7 +61,11 @@ signoff/pending.
        above steps coarse up and fine down by 36, fine below 12 the
        reverse, and the code clamps at both ends.
      - The dco bench prints f(c, 63)/f(c + 1, 0) for every coarse code.
-       The model run at fine 62 waits for the model.
+       ``make dr3`` (at e1bab1e) scales the typical model's DCO table by
+       0.949 so that the lock falls at fine 62 of coarse 8. The loop
+       re-centres and settles at 9,26, stays within -0.070% of its
+       settled frequency from first lock on, and every code step is a
+       move of at most two fine codes or a re-centre.
    * - DR-4
      - The model's phase offset misses skew, finite gain and parasitics,
        0.33 to 0.40% against a 0.3% row.
