@@ -226,6 +226,7 @@ DATASHEET_TEMPS ?= -40 -15 10 27 55 85
 
 .PHONY: datasheet dr8
 datasheet: all
+	rm -rf build/datasheet
 	set -o pipefail; tclsh scripts/datasheet.tcl signoff/rcref.toml build/datasheet "tt ss ff" "$(DATASHEET_TEMPS)" 2>&1 | tee build/datasheet.log
 	tclsh scripts/plots.tcl build/datasheet doc
 
@@ -240,6 +241,7 @@ build/dr8.toml: signoff/rcref.toml signoff/rcref.limits.toml
 	  sed -e '/^include = /d' signoff/rcref.toml; } > $@
 
 dr8: all build/dr8.toml
+	rm -rf build/dr8
 	set -o pipefail; tclsh scripts/datasheet.tcl build/dr8.toml build/dr8 "tt_rclow tt_rchigh" 27 2>&1 | tee build/dr8.log
 
 # DR-3: the lock placed at fine 62 of coarse 8 on the typical model

@@ -24,29 +24,44 @@ proc lock_at {image params trim} {
     return [list [dict get $lock frequency] [lindex [dict get $lock rows] end 1] [dict get $lock locked]]
 }
 
-# Block runs at every temperature, without the transistor null. Each
-# corner's runs go at once.
+# Block runs at every temperature, without the transistor null, each
+# corner's runs at once. A corner whose parameter files are all in OUT
+# already is not run again.
 set env(MODEL_NO_NULL) 1
 set at "temp=[join $temperatures ,]"
+proc params_path {corner temp} {
+    global out
+    return [file join $out $corner spec model [format "%s_temp_%.1f" $corner $temp] model.params]
+}
 set script ""
 foreach corner $corners {
-    append script "signoff sim $config model -j 1 --corner $corner --at $at --out [file join $out $corner] > [file join $out $corner.log] 2>&1 &\n"
+    set missing 0
+    foreach temp $temperatures {
+        if {![file exists [params_path $corner $temp]]} {
+            set missing 1
+        }
+    }
+    if {$missing} {
+        file delete -force [file join $out $corner]
+        append script "signoff sim $config model -j 1 --corner $corner --at $at --out [file join $out $corner] > [file join $out $corner.log] 2>&1 &\n"
+    }
 }
 append script "wait\n"
 exec bash -c $script
 foreach corner $corners {
     foreach temp $temperatures {
-        set run [file join $out $corner spec model [format "%s_temp_%.1f" $corner $temp]]
-        if {![file exists [file join $run model.params]]} {
+        if {![file exists [params_path $corner $temp]]} {
             error "no parameters for $corner at $temp C: see [file join $out $corner.log]"
         }
-        set params($corner,$temp) [file join $run model.params]
+        set params($corner,$temp) [params_path $corner $temp]
     }
 }
 
 # One-point trim at 27 C: successive approximation on the trim word from
-# its top bit, keeping each bit that leaves the lock at or under 16 MHz,
-# then the nearer of that word and the next one up.
+# its top bit, as a tester does with clk_out and code_out. A bit is kept
+# when the lock lies at or under 16 MHz, or when the code sits at 0,
+# because there the loop asks for less than the DCO's range gives. The
+# nearer of that word and the next one up that lock is taken.
 set image [rcref::model_compile [file join $out model]]
 set trims [open [file join $out trim.csv] w]
 puts $trims "corner,trim,frequency_hz,code,locked"
@@ -54,15 +69,16 @@ foreach corner $corners {
     set word 0
     for {set bit 7} {$bit >= 0} {incr bit -1} {
         set trial [expr {$word | (1 << $bit)}]
-        lassign [lock_at $image $params($corner,27) [expr {$trial - 128}]] frequency
-        if {$frequency <= $target} {
+        lassign [lock_at $image $params($corner,27) [expr {$trial - 128}]] frequency code locked
+        if {$frequency <= $target || ($code == 0 && !$locked)} {
             set word $trial
         }
     }
     set best [lock_at $image $params($corner,27) [expr {$word - 128}]]
     if {$word < 255} {
         set above [lock_at $image $params($corner,27) [expr {$word - 127}]]
-        if {abs([lindex $above 0] - $target) < abs([lindex $best 0] - $target)} {
+        if {[lindex $above 2] && (![lindex $best 2]
+                || abs([lindex $above 0] - $target) < abs([lindex $best 0] - $target))} {
             incr word
             set best $above
         }
