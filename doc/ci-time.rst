@@ -559,6 +559,12 @@ Clean-clone runs with the rebuilt DCO
      - 124.8
      - 154.4
      - rcref OPEN, integrator PASS, every figure as at 77138a9 (the commits between change a comment and documents)
+   * - 64c2b48
+     - 61 (3712 s)
+     - 342.6
+     - 121.7
+     - 168.9
+     - rcref PASS, integrator PASS, with the model, logic and flow benches and all four faults
 
 The run at 77138a9 ran the production test one drive period longer than
 the run at 153da2e. Its benches took, in CPU-minutes from their .cpu
@@ -578,3 +584,72 @@ transient took 240 CPU seconds, a ratio of 119.9; the run at 77138a9 has
 a ratio of 141.1. The rebuilt DCO, which the range and tracking rows
 needed, made every run that holds it dearer. No option or length of
 those runs was loosened to win it back.
+
+Fifth record
+------------
+
+The run at 64c2b48 adds the model bench at three corners, the logic and
+flow benches, the routed logic's build (3.7 CPU minutes on one thread)
+and two faults, the model fault rerunning the model bench at every
+corner. Its benches took, in CPU-minutes from their .cpu files summed
+over corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Total
+   * - prodtest
+     - 29.3
+     - 31.5
+     - 28.9
+     - 89.7
+   * - wake
+     - 23.2
+     - 25.4
+     - 23.0
+     - 71.6
+   * - dco
+     - 18.9
+     - 20.5
+     - 18.5
+     - 57.9
+   * - null (tt with five samples)
+     - 24.1
+     - 4.1
+     - 3.7
+     - 31.9
+   * - model
+     - 7.9
+     - 7.9
+     - 8.0
+     - 23.8
+   * - dco_glitch
+     - 5.0
+     - 5.3
+     - 4.6
+     - 14.9
+   * - enabled_current
+     - 11.7
+     -
+     -
+     - 11.7
+   * - disabled_current
+     -
+     -
+     - 1.8
+     - 1.8
+
+Those sum to 303.3, and the faults took 440 s of wall time beside them.
+The model bench's two transistor null transients are about 41% of its
+time, its DCO spot codes 29% and its offset and gain runs 25%, and the
+model itself runs in Icarus in under a minute. The benches that existed
+before cost 9% less than in the run at 77138a9 with the same decks, which
+is the machine's load, so the model and its fault were paid for out of
+that spread and not by a saving. The wall time, 61 minutes, includes
+three trim searches of the datasheet that ran on the same machine for
+part of the run. This is the fifth recorded run over the aim of 30
+minutes and 200 CPU-minutes, and over the ceiling of 240 CPU-minutes.

@@ -90,8 +90,13 @@ signoff/pending.
      - medium
      - Logic power is reported at the DCO's typical period with activity
        from the RTL workload.
-     - Waits for the flow (pending ``flow``). enabled_current prints the
-       analog current alone until then.
+     - enabled_current prints the analog current, the routed logic's
+       current from OpenROAD at the period measured in its own run, that
+       period and the activity source (a gate-level run of a locked loop).
+       In the clean-clone CI run at 64c2b48: 109.45 uA and 62.63 uA at
+       57.45 ns, 172.08 uA in all against 180. The logic is 28 uA over its
+       budget of 35, because all 98 flip-flops are clocked every cycle
+       (doc/failures/logic-power.rst).
    * - DR-7
      - The CPU total of the checks left out faults and the model's DCO
        table.
@@ -100,8 +105,10 @@ signoff/pending.
        CI is held to 140 CPU-minutes.
      - make signoff prints the wall time of each configuration. The clean-clone
        CI run took 62 minutes on 8 cores, and after three passes 34 to 40
-       minutes and 218.4 to 261.6 CPU-minutes, over the budget (pending
-       ``ci_time``).
+       minutes and 218.4 to 261.6 CPU-minutes. With the rebuilt DCO, the
+       model, the routed logic and all four faults, the run at 64c2b48
+       took 61 minutes and 342.6 CPU-minutes, over the budget (pending
+       ``ci_time``, ci-time.rst).
    * - DR-8
      - At 27 C with res and cap low, 16 MHz needs 0.72 times the null and
        the density reaches 0 at 0.78.
@@ -109,8 +116,13 @@ signoff/pending.
      - The datasheet states the trimmable window and the code clamps.
      - The logic bench drives the code into both clamps on dies whose
        lock lies beyond the DCO's range, and it never wraps (Loop logic,
-       section Logic bench). The trimmed model runs wait for the one-point
-       trim (pending ``datasheet``).
+       section Logic bench). ``make dr8`` (at 38a1262) trims a tt die at
+       27 C with res and cap low, and one with both high, by the
+       one-point procedure on the model. The high die reaches 15.996 MHz
+       at trim 108 and code 927. The low die stops at 18.246 MHz, trim -92
+       and code 1, because its DCO's range starts at 18.24 MHz, above
+       16 MHz, before the density window's end (datasheet, Trimmable
+       window).
    * - DR-9
      - A trim write near the update edge can mix bits across a carry.
      - low

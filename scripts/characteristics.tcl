@@ -41,7 +41,8 @@ proc source_of {name} {
         model_* { return "model, parameters from block runs" }
         logic_* { return "RTL and model" }
         flow_* { return "routed logic" }
-        ota_gain - null_* - prodtest_* - wake_bias - wake_ones - enabled_current - disabled_current {
+        enabled_current { return "extracted core, other blocks schematic, routed logic" }
+        ota_gain - null_* - prodtest_* - wake_bias - wake_modulator - disabled_current {
             return "extracted core, other blocks schematic"
         }
         booster_* - cmfb_* { return "schematic, loops opened in the core's parts" }

@@ -38,53 +38,51 @@ after Accelerated Aging" (sections II.A and II.C).
 | rcref_analog | circuits/rcref_analog.spice | The cells above joined as on the macro, included by the whole-circuit benches |
 | rcref_ctrl | rtl/rcref_ctrl.sv | Counter and timing, run and wake, test mode, decision register, synchronised trim, loop integrator with a two-step gear, described in Loop logic |
 
-## Macro pins
+## Datasheet
 
-| Pin | Direction | Function |
-|---|---|---|
-| vdda, vddd, vss | supply | Both 1.62 to 1.98 V. vddd stays on while disabled |
-| en | in | 1 runs the reference. 0 stops every analog block once the logic has parked, and the code is kept |
-| rst_n | in | Logic reset, asynchronous assert, synchronous release |
-| trim[7:0] | in | Two's complement offset of the target density, mu_t = (128 + trim)/256 |
-| test | in | Freezes the loop and resets the integrator |
-| load, code_in[9:0] | in | In test mode, load takes code_in as {coarse, fine} |
-| force_alt | in | In test mode, the reference alternates every period |
-| clk_out | out | DCO clock |
-| bit_out, bit_strobe | out | One decision per drive period, and its strobe |
-| code_out[9:0] | out | Present code, {coarse, fine} |
+doc/datasheet.rst is the macro's reference for integration: pins,
+operating conditions, the table of results at every corner with the
+netlist each figure comes from, the one-point trim at 27 C, frequency
+from -40 to 85 C before and after trim, the trimmable window, period
+jitter, the production-test procedure, wake and supply current.
 
 ## Results
 
 Figures from the clean-clone run of .ci/run on 2026-12-21 at commit
-77138a9 (empty HOME, CI=true, 8 cores), whose `signoff run
-signoff/rcref.toml` ended SIGNOFF OPEN and `signoff run
-signoff/integrator.toml` ended SIGNOFF PASS (the run's spec/table.md). It
-took 50 minutes of wall time and 345.7 CPU-minutes, 141.1 times its tt
-null transient, over the 30 minutes and 200 CPU-minutes that CI aims at
-(signoff/pending, doc/ci-time.rst). Every row whose bench is built is met
-at its corners, except the enabled current, whose total waits for the
-routed logic's power; the analog blocks alone draw 109.45 uA at tt in the
-same run. Rows not met or not built yet stand in signoff/pending with
-their reason. The integrator core is drawn, and every bench that holds it
-simulates its extracted netlist (capacitance only). Every other block is
-simulated from its schematic. The booster and common-mode loops are
-opened in the core's schematic parts, because the extracted core is flat,
-and the wake period is read on the DCO alone (benches/wake.tcl). Margin
-is the distance from the worst figure to the nearer limit.
+64c2b48 (empty HOME, CI=true, 8 cores), whose `signoff run
+signoff/rcref.toml` and `signoff run signoff/integrator.toml` both ended
+SIGNOFF PASS (the run's spec/table.md). It took 61 minutes of wall time
+and 342.6 CPU-minutes, 168.9 times its tt null transient, over the 30
+minutes and 200 CPU-minutes that CI aims at (signoff/pending,
+doc/ci-time.rst). Every row is met at its corners, and all four planted
+faults are caught. The integrator core is drawn, and every bench that
+holds it simulates its extracted netlist (capacitance only). Every other
+block is simulated from its schematic. The booster and common-mode loops
+are opened in the core's schematic parts, because the extracted core is
+flat, and the wake period is read on the DCO alone (benches/wake.tcl). The
+model's rows run the real-number model with parameters from block runs
+that the model bench makes at the same corner (doc/model.rst). Margin is
+the distance from the worst figure to the nearer limit.
 
 The production test's codes reached +10.21% and -9.93% from 32 times the
 computed null at tt, +9.03% and -10.04% at ss, and +10.01% and -10.17% at
 ff, inside the bench's 8 to 12%. The low code's margin is one decision of
 eight at tt (doc/failures/prodtest-low-code.rst).
 
+The enabled current is 109.45 uA of analog current on transistors and
+62.63 uA of routed logic at the DCO's period of 57.45 ns in the same run
+(doc/flow.rst). The routed logic leaks 3.77 uA at the fast corner, apart
+from the 0.52 uA of disabled analog current.
+
 The DCO's range holds every lock point a coarse step or more from its
 ends at tt, ss and ff (least 1.299 steps at ss), and f(8,32) lies +3.11%,
 +0.83% and +1.86% from 32 times the computed null at tt, ss and ff
-(dco.tracking_pct). At ff no die can be trimmed to 16 MHz: its 27 C null
+(dco.tracking_pct). At ff no die can be trimmed to 16 MHz. Its 27 C null
 needs 0.742 times itself, under the trim's density window of 0.785 to
-1.288, and the nearest frequency that the trim reaches there is
-16.947 MHz at 27 C (dco.trim_nearest_mhz). At ss and tt 16 MHz lies
-inside the window. The crossed corners are in doc/crossed-corners.rst.
+1.288 (16.947 MHz, dco.trim_nearest_mhz), and its DCO's range ends above
+that, so the one-point trim stops at 18.41 MHz on the model
+(doc/datasheet.rst). At ss and tt 16 MHz lies inside the window. The
+crossed corners are in doc/crossed-corners.rst.
 
 | Row | Limit | Worst | Unit | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -97,23 +95,23 @@ inside the window. The crossed corners are in doc/crossed-corners.rst.
 | Bitstream mean, code about 10% below the null, at typical | at most 0.49 | 0.375 |  | tt | 0.115 | extracted core, other blocks schematic | met |
 | Bitstream mean, code about 10% above the null | at least 0.51 | 0.625 |  | ss | 0.115 | extracted core, other blocks schematic | met |
 | Bitstream mean, code about 10% below the null | at most 0.49 | 0.375 |  | tt | 0.115 | extracted core, other blocks schematic | met |
-| The loop locks on the model | at least 1 |  |  |  |  |  | not measured |
-| Settled code's distance from the nearer end of the range | at least 64 |  | codes |  |  |  | not measured |
-| Model null against the transistors' null | at least -0.3, at most 0.3 |  | % |  |  |  | not measured |
-| Lock from code 512 to within ±0.2% on the model | at most 5 |  | ms |  |  |  | not measured (stretch) |
+| The loop locks on the model | at least 1 | 1 |  | tt | 0 | model, parameters from block runs (extracted core, other blocks schematic) | met |
+| Settled code's distance from the nearer end of the range | at least 64 | 471 | codes | tt | 407 | model, parameters from block runs (extracted core, other blocks schematic) | met |
+| Model null against the transistors' null | at least -0.3, at most 0.3 | -0.1557 | % | ss | 0.1443 | model against extracted core, other blocks schematic | met |
+| Lock from code 512 to within ±0.2% on the model | at most 5 | 1.6574 | ms | ss | 3.343 | model, parameters from block runs (extracted core, other blocks schematic) | met (stretch) |
 | Null against the computed square-wave null, before trim | at least -1, at most 1 | 0.22381 | % | ss | 0.7762 | extracted core, other blocks schematic | met |
 | Null against the computed square-wave null, mismatch at typical | at least -1, at most 1 | 0.25268 | % | tt sample 2 | 0.7473 | extracted core, other blocks schematic | met |
-| Enabled current, analog on transistors plus routed logic | at most 180 |  | uA |  |  |  | not measured |
+| Enabled current, analog on transistors plus routed logic | at most 180 | 172.08 | uA | tt | 7.92 | extracted core, other blocks schematic, and the routed logic in OpenROAD | met |
 | Disabled analog current | at most 1 | 0.52098 | uA | ff | 0.479 | extracted core, other blocks schematic | met |
 | OTA DC gain, least over a ±0.3 V differential output swing | at least 80 | 103.12 | dB | ff | 23.12 | extracted core | met |
 | Phase margin of the NMOS-cascode gain booster loop | at least 55 | 83.281 | deg | ff | 28.28 | schematic (loops opened in the core's parts) | met |
 | Phase margin of the PMOS-cascode gain booster loop | at least 55 | 77.817 | deg | ff | 22.82 | schematic (loops opened in the core's parts) | met |
 | Phase margin of the integrator's common-mode loop | at least 45 | 85.614 | deg | ff | 40.61 | schematic (loops opened in the core's parts) | met |
-| Failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | RTL and model | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | RTL | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.5644 | ns | tt | 1.564 | routed logic | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1197 | ns | tt | 0.1197 | routed logic | met |
+| Routing violations of the routed logic | at most 0 | 0 |  | tt | 0 | routed logic | met |
 | Bias current error 5 us after a supply dip to 1.0 V with en high | at most 5 | 0.01079 | % | ss | 4.989 | schematic | met |
 | Bias current error 5 us after a supply dip to 0.4 V with en high | at most 5 | 0.062359 | % | ss | 4.938 | schematic | met |
 | Start-up branch current once the bias runs | at most 100 | 59.201 | nA | ff | 40.8 | schematic | met |
@@ -133,10 +131,17 @@ inside the window. The crossed corners are in doc/crossed-corners.rst.
 
 The drawn core on its own (signoff/integrator.toml): zero DRC errors, an
 LVS match, 32,939 um2, and the OTA's least gain over ±0.3 V from 103.1 dB
-(ff) to 106.65 dB on the extracted netlist. The layout
-fault (one unit of the common-centroid pair on the wrong gate) is caught by
-LVS, and the circuit fault (the nmos-cascode booster's inputs swapped) by
-the booster phase-margin row.
+(ff) to 106.65 dB on the extracted netlist.
+
+Planted faults, each a patch in tests/cases/ applied to a copy of the
+project:
+
+| Fault | Caught by |
+|---|---|
+| One unit of the common-centroid pair on the wrong gate (layout) | LVS of the drawn core |
+| The nmos-cascode booster's inputs swapped (circuit) | booster_n_pm |
+| The DCO's stage 1 resistor at a tenth of its length (circuit, moves the model) | model_code_margin |
+| trim zero-extended in the loop adder (logic) | logic_bench |
 
 ## Checks
 
@@ -164,10 +169,17 @@ make dr1                # null with 30 fF behind the input chopper at tt and ss 
 make offsets            # null with one known offset at a time (doc/null-error-paths.rst)
 make mismatch           # null over 20 mismatch seeds at tt (doc/null-error-paths.rst)
 make picture            # the layout picture doc/rcref_integrator_layout.png
+make datasheet          # frequency from -40 to 85 C before and after the one-point trim on the model, with the plots (doc/datasheet.rst)
+make jitter             # period jitter of the DCO, an estimate from .noise (doc/datasheet.rst)
+make dr3                # the lock placed at fine 62 of coarse 8 on the typical model (doc/design_review.rst)
+make dr8                # dies with res and cap low and high at 27 C, trimmed toward 16 MHz on the model (doc/design_review.rst)
+make model-params       # tests/cases/model_tt.params, the logic bench's typical parameters, from the model bench at tt
 ```
 
 `make check` is what continuous integration runs (.ci/run), which prints
 its wall time, the CPU time of every child, and that CPU time as a
 multiple of one null transient of the same run. It needs ngspice 45 with
 d_cosim, Icarus Verilog 13, tclsh 8.6, Magic with the sky130A PDK under
-$PDK_ROOT, and KLayout's Python module for the layout picture.
+$PDK_ROOT, OpenROAD, Yosys and OpenROAD-flow-scripts under $FLOW_HOME for
+the loop logic, KLayout's Python module for the layout picture, and gnuplot
+(Debian's gnuplot-nox) for the datasheet's plots.
