@@ -74,7 +74,7 @@ Ports
    * - bit_out, bit_strobe
      - out
      - 1, 1
-     - The period's decision, and a strobe one cycle wide as it changes
+     - The period's decision, and a strobe one cycle wide with each decision
    * - code_out
      - out
      - 10
