@@ -565,6 +565,12 @@ Clean-clone runs with the rebuilt DCO
      - 121.7
      - 168.9
      - rcref PASS, integrator PASS, with the model, logic and flow benches and all four faults
+   * - 1fbd23d
+     - 55 (3308 s)
+     - 323.5
+     - 104.1
+     - 186.5
+     - rcref PASS, integrator PASS, every figure as at 64c2b48 (the commits between change documents, the datasheet's table generator and the pending text)
 
 The run at 77138a9 ran the production test one drive period longer than
 the run at 153da2e. Its benches took, in CPU-minutes from their .cpu
@@ -651,5 +657,7 @@ before cost 9% less than in the run at 77138a9 with the same decks, which
 is the machine's load, so the model and its fault were paid for out of
 that spread and not by a saving. The wall time, 61 minutes, includes
 three trim searches of the datasheet that ran on the same machine for
-part of the run. This is the fifth recorded run over the aim of 30
-minutes and 200 CPU-minutes, and over the ceiling of 240 CPU-minutes.
+part of the run. The run at 1fbd23d, alone on the machine, took 55
+minutes and 323.5 CPU-minutes, with the same figures. This is the fifth
+recorded run over the aim of 30 minutes and 200 CPU-minutes, and over the
+ceiling of 240 CPU-minutes.

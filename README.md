@@ -54,8 +54,10 @@ signoff/rcref.toml` and `signoff run signoff/integrator.toml` both ended
 SIGNOFF PASS (the run's spec/table.md). It took 61 minutes of wall time
 and 342.6 CPU-minutes, 168.9 times its tt null transient, over the 30
 minutes and 200 CPU-minutes that CI aims at (signoff/pending,
-doc/ci-time.rst). Every row is met at its corners, and all four planted
-faults are caught. The integrator core is drawn, and every bench that
+doc/ci-time.rst). A second clean-clone run at 1fbd23d, whose changes
+are documents and the pending text, gave every figure alike in 55 minutes
+and 323.5 CPU-minutes. Every row is met at its corners, and all four
+planted faults are caught. The integrator core is drawn, and every bench that
 holds it simulates its extracted netlist (capacitance only). Every other
 block is simulated from its schematic. The booster and common-mode loops
 are opened in the core's schematic parts, because the extracted core is
