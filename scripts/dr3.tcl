@@ -3,6 +3,7 @@
 # boundary: tclsh scripts/dr3.tcl PARAMS OUT
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require rcref::bench
+package require rcref::logic
 
 lassign $argv params out
 if {[llength $argv] != 2} {
@@ -17,21 +18,7 @@ set dco [rcref::params_dco_table $params]
 set plain [rcref::model_lock $image $params $dco 0 $run_ms]
 set scale [expr {[dict get $plain frequency] / [lindex $dco $target]}]
 
-# every line as it was, the DCO table scaled
-set channel [open $params r]
-set lines [split [string trimright [read $channel]] \n]
-close $channel
-set scaled [file join $out dr3.params]
-set channel [open $scaled w]
-puts $channel "# $params with every DCO frequency times $scale, by scripts/dr3.tcl"
-foreach line $lines {
-    if {[regexp {^dco_hz (\d+) (\S+)$} $line -> code hz]} {
-        set line [format "dco_hz %d %.9e" $code [expr {$hz * $scale}]]
-    }
-    puts $channel $line
-}
-close $channel
-
+set scaled [rcref::scaled_params $params [file join $out dr3.params] $scale]
 set table [rcref::params_dco_table $scaled]
 set lock [rcref::model_lock $image $scaled $table 0 $run_ms]
 set rows [dict get $lock rows]
