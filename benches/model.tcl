@@ -28,17 +28,18 @@ set tcyc [expr {1.0 / (32 * $computed)}]
 
 # Offset and skew: bridge inputs at vcm, every clock running with the
 # references alternating, at the computed null. Offset is the change of
-# vod over periods 2 to 10 (two chop cycles). At the starts of periods 4
-# and 6 the drive rises in the same cycle as chop moves chin and chinb, so
-# each of those edges is paired with the drive edge of its side.
+# vod over periods 2 to 10 (two chop cycles). In periods 4 and 6 chop moves
+# chin and chinb, lag cycles after the drive rises, so each of those edges
+# less lag cycles is paired with the drive edge of its side.
 set half [expr {$vdd / 2.0}]
+set lag [dict get [rcref::logic_stimulus $dir 11] lag]
 set control [rcref::charge_control $tcyc 2 10]
 set edges ""
 set pairs {}
 foreach period {4 6} {
-    set from [expr {32 * $period * $tcyc}]
-    set to [expr {$from + $tcyc}]
-    foreach {name node} {dp dp dn dn chin chin chinb chinb} {
+    foreach {name node cycle} [list dp dp 0 dn dn 0 chin chin $lag chinb chinb $lag] {
+        set from [expr {(32 * $period + $cycle) * $tcyc}]
+        set to [expr {$from + $tcyc}]
         append edges "meas tran t_${name}_$period when v($node)=$half cross=1 from=$from to=$to\n"
     }
     lappend pairs [list t_dp_$period t_chin_$period] [list t_dn_$period t_chinb_$period]
@@ -63,7 +64,8 @@ set gain_job [rcref::null_deck $tcyc $control [dict create input source source $
 lassign [rcref::spice_runs $dir [list model_offset $offset_job model_gain $gain_job]] offset_log gain_log
 set offset [expr {[rcref::figure $offset_log charge] / 8.0}]
 set skew_pairs [lmap pair $pairs {
-    lmap name $pair {rcref::figure $offset_log $name}
+    lassign $pair drive chopper
+    list [rcref::figure $offset_log $drive] [expr {[rcref::figure $offset_log $chopper] - $lag * $tcyc}]
 }]
 set skew [rcref::edge_skew $skew_pairs]
 set gain [rcref::integrator_gain [rcref::figure $gain_log charge_positive] \

@@ -448,30 +448,85 @@ proc rcref::dco_code {coarse fine {to_coarse ""} {to_fine ""} {t_change 0}} {
     return $lines
 }
 
-# Stimulus for the retiming flops, a DCO cycle ahead of the drive. Inputs
-# change between clock edges. Period p uses PHI0 (n = 7 to 22) when even
-# and PHI1 (n = 9 to 24) when odd, and chop toggles every two periods.
-# With chin set to chop, the input chopper follows the output chopper and
-# no reference is applied.
-proc rcref::null_pattern {which periods} {
-    set levels {}
-    for {set p 0} {$p < $periods} {incr p} {
-        set chop [expr {($p / 2) % 2}]
-        for {set n 0} {$n < 32} {incr n} {
-            if {$p % 2 == 0} {
-                set phi [expr {$n >= 7 && $n <= 22}]
-            } else {
-                set phi [expr {$n >= 9 && $n <= 24}]
+# Stimulus for the retiming flops from rcref_ctrl itself, in test mode with
+# the references forced to alternate (benches/null_stimulus_tb.sv), so that
+# the null bench drives the driver as the logic does. Returns a dict of
+# drv, chin and chout (one level a DCO cycle, each the input that the
+# cycle's rising edge retimes) over periods drive periods, and lag, the
+# cycle of the period in which chop moves chin and chout.
+proc rcref::logic_stimulus {dir periods} {
+    variable root
+    file mkdir $dir
+    set image [file join $dir null_stimulus.vvp]
+    set sources [lmap path {rtl/rcref_ctrl.sv benches/null_stimulus_tb.sv} {
+        file join $root $path
+    }]
+    if {[catch {exec iverilog -g2012 -o $image -s null_stimulus_tb {*}$sources} message]} {
+        error "the null stimulus did not compile: $message"
+    }
+    if {[catch {exec vvp -n $image +periods=[expr {$periods + 4}]} output]} {
+        error "the null stimulus run failed: $output"
+    }
+    return [stimulus_align [split [string trim $output] \n] $periods]
+}
+
+# Lines "drv chin chout" of one cycle each, then "done" and whatever the
+# simulator prints after it. The stimulus
+# starts at a rising drive with chop moving within that period, so chop
+# moves in the even periods, as the skew run expects, and at the same cycle
+# of every one of them.
+proc rcref::stimulus_align {lines periods} {
+    set done [lsearch -exact $lines done]
+    if {$done < 0} {
+        error "the null stimulus has no done line"
+    }
+    set drv {}
+    set chin {}
+    set chout {}
+    foreach line [lrange $lines 0 [expr {$done - 1}]] {
+        if {![regexp {^([01]) ([01]) ([01])$} [string trim $line] -> d i o]} {
+            error "garbled null stimulus line: $line"
+        }
+        lappend drv $d
+        lappend chin $i
+        lappend chout $o
+    }
+    set length [expr {32 * $periods}]
+    set start ""
+    for {set s 1} {$s + 32 < [llength $drv]} {incr s} {
+        if {[lindex $drv [expr {$s - 1}]] == 0 && [lindex $drv $s] == 1} {
+            for {set j 0} {$j < 32} {incr j} {
+                set at [expr {$s + $j}]
+                if {[lindex $chout $at] != [lindex $chout [expr {$at - 1}]]} {
+                    set start $s
+                    set lag $j
+                    break
+                }
             }
-            switch $which {
-                drv { lappend levels [expr {$n <= 15}] }
-                chin { lappend levels [expr {$phi ^ $chop}] }
-                chout - chop { lappend levels $chop }
-                default { error "no pattern $which" }
+            if {$start ne ""} {
+                break
             }
         }
     }
-    return $levels
+    if {$start eq "" || $start + $length > [llength $drv]} {
+        error "the null stimulus holds no $periods periods from a chop edge"
+    }
+    set drv [lrange $drv $start [expr {$start + $length - 1}]]
+    set chin [lrange $chin $start [expr {$start + $length - 1}]]
+    set chout [lrange $chout [expr {$start - 1}] [expr {$start + $length - 1}]]
+
+    # half a period high, and chop every second period at the same cycle
+    for {set c 0} {$c < $length} {incr c} {
+        set n [expr {$c % 32}]
+        if {[lindex $drv $c] != ($n < 16)} {
+            error "the null stimulus's drive is not high for n = 0 to 15 at cycle $c"
+        }
+        set moved [expr {[lindex $chout [expr {$c + 1}]] != [lindex $chout $c]}]
+        if {$moved != ($n == $lag && ($c / 32) % 2 == 0)} {
+            error "the null stimulus's chop does not move every second period at cycle $c"
+        }
+    }
+    return [dict create drv $drv chin $chin chout [lrange $chout 1 end] lag $lag]
 }
 
 proc rcref::pwl_cycles {levels vdd} {
@@ -490,8 +545,9 @@ proc rcref::pwl_cycles {levels vdd} {
 
 # Driver, bridge, integrator and latch as the null bench runs them. One
 # netlist for every run of a seed, so a seed is one mismatch draw; only
-# tcyc and the control block differ. Options (dict): periods, reset_periods,
-# chin (the pattern of the input chopper), and input: bridge (driven
+# tcyc and the control block differ. Options (dict): counted_periods,
+# reset_periods, chin (chin as the logic drives it, or chop for an input
+# chopper that follows the output chopper), and input: bridge (driven
 # bridge), tied (bridge inputs at vcm, the driver loaded by a second
 # bridge) or source (ap and an driven from vcm by vin_p and vin_n, each
 # the source value of the option source, the bridge left out).
@@ -499,6 +555,7 @@ proc rcref::null_deck {tcyc control {options {}}} {
     set periods [expr {[dict_or $options reset_periods 2] + [dict_or $options counted_periods 16] + 1}]
     set reset_periods [dict_or $options reset_periods 2]
     set chin [dict_or $options chin chin]
+    set stimulus [logic_stimulus $::env(SIGNOFF_DIR) $periods]
     set input [dict_or $options input bridge]
     set vdd [corner_value vdd]
     set deck "* bridge null\n[spice_header]"
@@ -508,8 +565,12 @@ proc rcref::null_deck {tcyc control {options {}}} {
     append deck "vrail_p rail_p 0 dc $vdd ac 1\nvrail_n rail_n 0 dc 0 ac 1 180\n"
     append deck "vclk clk_s 0 pulse(0 $vdd {tcyc/2} 200p 200p {tcyc/2-200p} {tcyc})\n"
     append deck "rclk clk_s clk_r 1k\nxbuf_clk clk_r 0 0 vdda vdda clk sky130_fd_sc_hd__buf_2\n"
-    foreach which {drv chin chout} pattern [list drv $chin chout] {
-        append deck "v$which ${which}_s 0 [pwl_cycles [null_pattern $pattern $periods] $vdd]\n"
+    set patterns [dict create drv drv chin chin chop chout chout chout]
+    if {![dict exists $patterns $chin]} {
+        error "no pattern $chin"
+    }
+    foreach which {drv chin chout} pattern [list drv [dict get $patterns $chin] chout] {
+        append deck "v$which ${which}_s 0 [pwl_cycles [dict get $stimulus $pattern] $vdd]\n"
         append deck "r$which ${which}_s ${which}_r 1k\n"
         append deck "xbuf_$which ${which}_r 0 0 vdda vdda ${which}_d sky130_fd_sc_hd__buf_2\n"
     }
