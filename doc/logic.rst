@@ -102,8 +102,11 @@ which each register changes, named by the count that the edge leaves.
      - run clears once the synchronised en is low, which parks the logic
    * - n = 16
      - trim loads when its last two synchronised samples agree
+   * - n = 29
+     - chop toggles every second period, so that chin and chout move with the
+       drive's rising edge at n = 0
    * - n = 31
-     - rst_int follows a pending reset request, chop toggles every second period
+     - rst_int follows a pending reset request
 
 Loop integrator
 ---------------

@@ -127,7 +127,9 @@ module rcref_ctrl (
         else if (starting) ref_sel <= 1'b0;
         else if (active && n == 5'd3) ref_sel <= (test_s && alt_s) ? !ref_sel : bit_q;
 
-    // chop toggles every second period
+    // chop toggles every second period, two counts early like the drive, so
+    // the choppers move with the drive's rising edge, where the bridge signal
+    // crosses zero near the null
     always_ff @(posedge clk or negedge rst_s_n)
         if (!rst_s_n) begin
             chop <= 1'b0;
@@ -135,7 +137,7 @@ module rcref_ctrl (
         end else if (starting) begin
             chop <= 1'b0;
             chop_phase <= 1'b0;
-        end else if (active && period_end) begin
+        end else if (active && n == 5'd29) begin
             chop_phase <= !chop_phase;
             if (chop_phase) chop <= !chop;
         end
