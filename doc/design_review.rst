@@ -361,3 +361,9 @@ signoff/pending.
        (failures/prodtest-low-code.rst). The margin at the low code stays
        one decision.
      - prodtest_low and prodtest_high at every corner.
+   * - R4-10
+     - chin and chout moved two counts after the drive, and the model null
+       missed the transistors' by up to +0.42%.
+     - high
+     - Chop leads two counts, like the drive (failures/chop-edge.rst).
+     - Null bench clocked by rcref_ctrl; model_null at every corner.

@@ -13,9 +13,9 @@ Equations
 
 The logic's drv_d, chin_d and chout_d pass the driver's retiming
 flip-flops, so the drive is high for n = 0 to 15, PHI0 for n = 7 to 22 and
-PHI1 for n = 9 to 24. Chop moves chin and chout at n = 2, two counts
-after the period end, because the chop register has no lead. smp clocks the latch at n = 31,
-and the decision enters the logic at n = 2.
+PHI1 for n = 9 to 24. Chop moves chin and chout at n = 0, with the drive's
+rising edge, every second period. smp clocks the latch at n = 31, and the
+decision enters the logic at n = 2.
 
 The drive v(dp) - v(dn) is a square wave of amplitude A (the supply),
 high for the first half of the period T = 32 t_c, where t_c is the present
@@ -133,10 +133,9 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/rcref.toml model --corner
-CORNER``, at commit 45b70cf for tt and at 2dcf5f3 for ss and ff, which
-differs from 45b70cf in documents and the planted fault alone. The integrator core is extracted
-and the other blocks are on their schematics. CPU time is the user and
-system time of the whole command, the ngspice runs included.
+CORNER -j 2`` at commit 690b6f7. The integrator core is extracted and the
+other blocks are on their schematics. CPU time is the user and system time
+of the whole command, the ngspice runs included.
 
 .. list-table::
    :header-rows: 1
@@ -150,37 +149,41 @@ system time of the whole command, the ngspice runs included.
      - 1
      - 1
    * - code_margin (codes)
-     - 472
-     - 491
+     - 471
+     - 490
      - 487
    * - freq_mhz
-     - 16.459
-     - 13.388
+     - 16.451
+     - 13.399
      - 20.888
    * - lock_ms
-     - 12.59
-     - 21.04
+     - 1.16
+     - 1.65
      - 0.14
    * - Model null (kHz)
-     - 514.36
+     - 514.35
      - 419.06
-     - 653.22
+     - 653.19
    * - Transistor null (kHz)
-     - 514.84
-     - 419.71
-     - 653.78
+     - 515.37
+     - 420.07
+     - 654.50
+   * - Computed null (kHz)
+     - 514.04
+     - 418.77
+     - 652.77
    * - null_diff_pct
-     - -0.093
-     - -0.156
-     - -0.087
+     - -0.198
+     - -0.241
+     - -0.201
    * - gain_per_us
      - 3.022
      - 2.395
      - 3.836
    * - offset_mv (a period)
-     - -0.00202
-     - -0.00371
-     - 0.00271
+     - -0.00479
+     - -0.00352
+     - -0.00243
    * - skew_ns
      - 0.014
      - 0.040
@@ -190,32 +193,32 @@ system time of the whole command, the ngspice runs included.
      - 0.044
      - 0.026
    * - CPU (min)
-     - 7.8
-     - 8.3
-     - 7.5
+     - 6.6
+     - 6.6
+     - 6.0
 
-lock_ms misses its 5 ms aim at tt and ss. Code 512 lies 0.86% above the
-lock at tt, and near the null the density moves only about 0.019 per 1%
-of frequency, so at the present loop gain of a sixteenth of a fine code a
-decision the error closes with a time constant of about 11 ms. At ff code
-512 already lies within 0.2% of the lock. At tt the two transistor null transients
-took 41% of the bench's CPU time, the DCO's two chained sweeps 29% and the
-offset and gain runs 25%.
+lock_ms lies under its 5 ms aim at every corner, with the loop's gear
+multiplying its step by 16 for the first 2048 updates
+(failures/loop-lock-time.rst). At ff code 512 already lies within 0.2% of
+the lock. At tt the two transistor null transients took 41% of the bench's
+CPU time, the DCO's two chained sweeps 26% and the offset and gain runs
+23%.
 
-The model null lies 0.09 to 0.16% below the transistors'. The skew and
-offset are small: at 2.1 ns a percent the skew moves the model null by
-0.02% at most, and the offset, against the charge's slope of about 1.2 mV
-a period a percent at tt, by under 0.01%. The remainder is what the model leaves out: the OTA's finite gain
-and nonlinearity, charge injection that depends on the bridge signal, and
-parasitics outside the .ac.
+The model null lies 0.20 to 0.24% below the transistors', and 0.06 to
+0.07% above the computed null. The skew and offset are small: at 2.1 ns a
+percent the skew moves the model null by 0.02% at most, and the offset,
+against the charge's slope of about 1.2 mV a period a percent at tt, by
+under 0.01%. The remainder is what the model leaves out: the OTA's finite
+gain and nonlinearity, charge injection that depends on the bridge signal,
+and parasitics outside the .ac.
 
 Added skew
 ----------
 
-A copy of the project with tests/cases/dr4_added_skew.patch applied (150 fF
-on the gates of the chopper clock's output stage in rcref_driver) was run
-with the same command at tt. The skew parameter read 0.2945 ns against
-0.014 ns.
+A copy of the project at commit 690b6f7 with tests/cases/dr4_added_skew.patch
+applied (150 fF on the gates of the chopper clock's output stage in
+rcref_driver) was run with the same command at tt. The skew parameter read
+0.2945 ns against 0.014 ns.
 
 .. list-table::
    :header-rows: 1
@@ -225,13 +228,13 @@ with the same command at tt. The skew parameter read 0.2945 ns against
      - Added skew (kHz)
      - Move
    * - Model
-     - 514.36
+     - 514.35
      - 514.96
-     - +0.117%
+     - +0.119%
    * - Transistors
-     - 514.84
-     - 515.67
+     - 515.37
+     - 516.20
      - +0.161%
 
-null_diff_pct went from -0.093 to -0.139%, so the model follows about
+null_diff_pct went from -0.198 to -0.240%, so the model follows about
 three quarters of the transistors' move.

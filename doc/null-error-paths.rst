@@ -19,7 +19,9 @@ Contributions
 Each case puts one known offset or mismatch into a copy of the project
 (tests/cases/offsets) and reruns the null bench at tt on the schematic with
 no mismatch draw. The move is the case's null error less the plain run's.
-Made by ``make offsets`` (log in build/offsets.log).
+Made by ``make offsets`` at commit 1ca95a3, when the null bench still
+clocked the chain from typed patterns (log in build/offsets.log); not run
+since.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +83,7 @@ Made by ``make offsets`` (log in build/offsets.log).
      - 0.011%
      - -0.008%
 
-Every group now moves the null by under 0.1% for an offset several times
+In that run every group moved the null by under 0.1% for an offset several times
 its one-sigma mismatch. The largest terms are the loads and the tails
 (about 0.018% and 0.015% a millivolt). Their residual after chopping was
 not analysed further. With one-sigma offsets near 0.6 mV for a load and
@@ -91,12 +93,11 @@ near 0.02%.
 Mismatch runs
 -------------
 
-The five fixed seeds of the mismatch row gave -0.028% to 0.253% in the
-clean-clone CI run, against the first cut's -3.33% to +1.06%.
-``make mismatch`` runs the same bench over 20 fixed seeds (signoff's
+``make mismatch`` runs the null bench over 20 fixed seeds (signoff's
 samples 1 to 20, the first five being the row's), on the drawn and
-extracted core. Every sample met the row's ±1.0% and also ±0.6%. The
-nominal run gave 0.157%.
+extracted core. At commit 690b6f7 every sample met the row's ±1.0% and
+also ±0.5%, against the first cut's -3.33% to +1.06%. The nominal run
+gave 0.259%, and the row's five seeds 0.059% to 0.350%.
 
 .. list-table::
    :header-rows: 1
@@ -106,49 +107,48 @@ nominal run gave 0.157%.
      - Sample
      - Null error
    * - 1
-     - -0.028%
+     - 0.059%
      - 11
-     - 0.342%
+     - 0.434%
    * - 2
-     - 0.253%
+     - 0.350%
      - 12
-     - 0.252%
+     - 0.353%
    * - 3
-     - 0.105%
+     - 0.201%
      - 13
-     - 0.282%
+     - 0.378%
    * - 4
-     - -0.020%
+     - 0.079%
      - 14
-     - 0.285%
+     - 0.380%
    * - 5
-     - 0.222%
+     - 0.313%
      - 15
-     - 0.180%
+     - 0.270%
    * - 6
-     - 0.255%
+     - 0.354%
      - 16
-     - 0.066%
+     - 0.168%
    * - 7
-     - -0.002%
+     - 0.089%
      - 17
-     - 0.190%
+     - 0.300%
    * - 8
-     - 0.110%
+     - 0.210%
      - 18
-     - 0.180%
+     - 0.271%
    * - 9
-     - 0.149%
+     - 0.253%
      - 19
-     - 0.165%
+     - 0.256%
    * - 10
-     - -0.096%
+     - 0.001%
      - 20
-     - 0.206%
+     - 0.315%
 
-The 20 samples span -0.096% to +0.342% with a sigma of 0.119%. An earlier
-run of the target, before the bias start-up change added devices and so
-changed the draws, spanned -0.202% to +0.449% (sigma 0.154%).
+The 20 samples span 0.001% to 0.434%, with a mean of 0.252% and a sigma
+of 0.120%.
 
 The null bench repeats to about 0.01%. With KLU in the bench, the .ac's
 computed null changed in its eleventh digit, and the nominal tt figure went
