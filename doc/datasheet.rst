@@ -113,6 +113,12 @@ The table gives each row of the specification and of the blocks' own
 benches at the three corners. Where a row has mismatch samples, the
 sample farthest from zero is given. The model's rows use parameters from
 block runs made in the same bench at the same corner (doc/model.rst).
+The computed null is the square-wave null of the .ac from the driver's
+rails to the bridge outputs, with the integrator attached, every
+input-chopper switch open and 5 fF of wire on each output, so it lies below
+the bridge cell's own null; that .ac put it at 514.04 kHz at tt,
+418.77 kHz at ss and 652.77 kHz at ff in the model bench's runs at commit
+690b6f7.
 
 .. include:: datasheet_results.inc
 

@@ -86,6 +86,13 @@ that, so the one-point trim stops at 18.41 MHz on the model
 (doc/datasheet.rst). At ss and tt 16 MHz lies inside the window. The
 crossed corners are in doc/crossed-corners.rst.
 
+The null rows measure the null against the computed null: the square-wave
+null of the .ac from the driver's rails to the bridge outputs, with the
+integrator attached, every input-chopper switch open and 5 fF of wire on
+each output, so it lies below the bridge cell's own null (514.04 kHz at
+tt, 418.77 kHz at ss and 652.77 kHz at ff in the model bench's runs at
+690b6f7).
+
 | Row | Limit | Worst | Unit | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | Fine bank span in coarse steps, least over the coarse codes | at least 1.5 | 1.7203 | steps | ss | 0.2203 | schematic | met |
