@@ -571,6 +571,18 @@ Clean-clone runs with the rebuilt DCO
      - 104.1
      - 186.5
      - rcref PASS, integrator PASS, every figure as at 64c2b48 (the commits between change documents, the datasheet's table generator and the pending text)
+   * - 448d8cf
+     - 115 (6948 s)
+     - 760.9
+     - 321.9
+     - 141.8
+     - rcref FAIL (model_null at ff, failures/chop-edge.rst), integrator PASS
+   * - b38146d
+     - 39 (2380 s)
+     - 258.6
+     - 94.8
+     - 163.7
+     - rcref PASS, integrator PASS, with the chop register's two-count lead
 
 The run at 77138a9 ran the production test one drive period longer than
 the run at 153da2e. Its benches took, in CPU-minutes from their .cpu
@@ -661,3 +673,16 @@ part of the run. The run at 1fbd23d, alone on the machine, took 55
 minutes and 323.5 CPU-minutes, with the same figures. This is the fifth
 recorded run over the aim of 30 minutes and 200 CPU-minutes, and over the
 ceiling of 240 CPU-minutes.
+
+The run at 448d8cf ran on a machine whose tt null transient took 321.9
+CPU seconds, 2.6 times that of the run at 64c2b48, and took 115 minutes,
+5 minutes short of CI's cut-off; its ratio of 141.8 is in line with the
+other runs. The run at b38146d, with the chop register's lead and the null
+bench's stimulus from rcref_ctrl, took in CPU-minutes from its .cpu files
+summed over tt, ss and ff: prodtest 63.7, wake 50.0, dco 40.5, null 26.1
+(tt with five samples), model 20.6, dco_glitch 12.7, enabled current 10.5
+and disabled current 1.2, 225.3 in all, with the faults taking 371 s of
+wall time beside them. Its ratio of 163.7 lies between those of the runs
+at 64c2b48 and 1fbd23d. It made no change aimed at the run time, and is
+over the aim of 30 minutes and 200 CPU-minutes and over the ceiling of
+35 minutes and 240 CPU-minutes.

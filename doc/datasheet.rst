@@ -99,7 +99,7 @@ Operating conditions
      - C
 
 Every figure below comes from the clean-clone run of continuous
-integration at commit 64c2b48 unless another run is named. The corners are
+integration at commit b38146d unless another run is named. The corners are
 typical (tt, 1.8 V, 27 C, typical resistors and capacitors), slow (ss,
 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 85 C,
 low resistors and capacitors). The integrator core is simulated from its
@@ -293,10 +293,10 @@ force_alt makes the reference alternate every period in test mode, which
 is how the null itself is measured in characterisation. Release test to
 return to closed-loop operation from the loaded code.
 
-In the production-test bench, codes 10.21% above and 9.93% below 32 times
-the computed null gave means of 0.75 and 0.375 at tt. At ss the means
-were 0.625 and 0.25 (+9.03% and -10.04%), and at ff 0.75 and 0.25
-(+10.01% and -10.17%). The low code at tt is one decision inside its
+In the production-test bench, codes 10.14% above and 9.97% below 32 times
+the computed null gave means of 0.75 and 0.25 at tt. At ss the means
+were 0.625 and 0.25 (+9.04% and -10.01%), and at ff 0.75 and 0.25
+(+9.98% and -10.17%). The high code at ss is one decision inside its
 limit.
 
 Wake and disable
@@ -322,19 +322,19 @@ Supply current
      - Current (uA)
      - Source
    * - Enabled, tt, 1.8 V, 27 C, analog blocks
-     - 109.45
+     - 109.20
      - transient of the whole circuit, extracted core
-   * - Enabled, tt, routed logic at the DCO's period of 57.45 ns
-     - 62.63
+   * - Enabled, tt, routed logic at the DCO's period of 57.44 ns
+     - 64.70
      - OpenROAD power of the routed logic, activity from a gate-level run of a locked loop
    * - Enabled, total
-     - 172.08
+     - 173.90
      - limit 180
    * - Disabled, ff, 1.98 V, 85 C, analog blocks
      - 0.52
      - transient of the whole circuit, limit 1
    * - Disabled, ff, routed logic leakage
-     - 3.77
+     - 3.72
      - OpenROAD leakage at ff_100C_1v95, the kit's nearest Liberty
 
 The logic's leakage is reported apart from the analog current. It holds

@@ -48,15 +48,13 @@ jitter, the production-test procedure, wake and supply current.
 
 ## Results
 
-Figures from the clean-clone run of .ci/run on 2026-12-21 at commit
-64c2b48 (empty HOME, CI=true, 8 cores), whose `signoff run
+Figures from the clean-clone run of .ci/run on 2026-12-22 at commit
+b38146d (empty HOME, CI=true, 8 cores), whose `signoff run
 signoff/rcref.toml` and `signoff run signoff/integrator.toml` both ended
-SIGNOFF PASS (the run's spec/table.md). It took 61 minutes of wall time
-and 342.6 CPU-minutes, 168.9 times its tt null transient, over the 30
+SIGNOFF PASS (the run's spec/table.md). It took 39 minutes of wall time
+and 258.6 CPU-minutes, 163.7 times its tt null transient, over the 30
 minutes and 200 CPU-minutes that CI aims at (signoff/pending,
-doc/ci-time.rst). A second clean-clone run at 1fbd23d, whose changes
-are documents and the pending text, gave every figure alike in 55 minutes
-and 323.5 CPU-minutes. Every row is met at its corners, and all four
+doc/ci-time.rst). Every row is met at its corners, and all four
 planted faults are caught. The integrator core is drawn, and every bench that
 holds it simulates its extracted netlist (capacitance only). Every other
 block is simulated from its schematic. The booster and common-mode loops
@@ -66,14 +64,14 @@ model's rows run the real-number model with parameters from block runs
 that the model bench makes at the same corner (doc/model.rst). Margin is
 the distance from the worst figure to the nearer limit.
 
-The production test's codes reached +10.21% and -9.93% from 32 times the
-computed null at tt, +9.03% and -10.04% at ss, and +10.01% and -10.17% at
-ff, inside the bench's 8 to 12%. The low code's margin is one decision of
-eight at tt (doc/failures/prodtest-low-code.rst).
+The production test's codes reached +10.14% and -9.97% from 32 times the
+computed null at tt, +9.04% and -10.01% at ss, and +9.98% and -10.17% at
+ff, inside the bench's 8 to 12%. The least margin is one decision of
+eight, at the high code at ss (doc/failures/prodtest-low-code.rst).
 
-The enabled current is 109.45 uA of analog current on transistors and
-62.63 uA of routed logic at the DCO's period of 57.45 ns in the same run
-(doc/flow.rst). The routed logic leaks 3.77 uA at the fast corner, apart
+The enabled current is 109.20 uA of analog current on transistors and
+64.70 uA of routed logic at the DCO's period of 57.44 ns in the same run
+(doc/flow.rst). The routed logic leaks 3.72 uA at the fast corner, apart
 from the 0.52 uA of disabled analog current.
 
 The DCO's range holds every lock point a coarse step or more from its
@@ -101,25 +99,25 @@ tt, 418.77 kHz at ss and 652.77 kHz at ff in the model bench's runs at
 | Bias current error 1 us after enable from a zero state | at most 5 | 0.5087 | % | ss | 4.491 | extracted core, other blocks schematic | met |
 | Ones among the first 16 decisions after enable | at least 1, at most 15 | 9 |  | tt | 6 | extracted core, other blocks schematic | met |
 | Bitstream mean, code about 10% above the null, at typical | at least 0.51 | 0.75 |  | tt | 0.24 | extracted core, other blocks schematic | met |
-| Bitstream mean, code about 10% below the null, at typical | at most 0.49 | 0.375 |  | tt | 0.115 | extracted core, other blocks schematic | met |
+| Bitstream mean, code about 10% below the null, at typical | at most 0.49 | 0.25 |  | tt | 0.24 | extracted core, other blocks schematic | met |
 | Bitstream mean, code about 10% above the null | at least 0.51 | 0.625 |  | ss | 0.115 | extracted core, other blocks schematic | met |
-| Bitstream mean, code about 10% below the null | at most 0.49 | 0.375 |  | tt | 0.115 | extracted core, other blocks schematic | met |
+| Bitstream mean, code about 10% below the null | at most 0.49 | 0.25 |  | tt | 0.24 | extracted core, other blocks schematic | met |
 | The loop locks on the model | at least 1 | 1 |  | tt | 0 | model, parameters from block runs (extracted core, other blocks schematic) | met |
 | Settled code's distance from the nearer end of the range | at least 64 | 471 | codes | tt | 407 | model, parameters from block runs (extracted core, other blocks schematic) | met |
-| Model null against the transistors' null | at least -0.3, at most 0.3 | -0.1557 | % | ss | 0.1443 | model against extracted core, other blocks schematic | met |
-| Lock from code 512 to within ±0.2% on the model | at most 5 | 1.6574 | ms | ss | 3.343 | model, parameters from block runs (extracted core, other blocks schematic) | met (stretch) |
-| Null against the computed square-wave null, before trim | at least -1, at most 1 | 0.22381 | % | ss | 0.7762 | extracted core, other blocks schematic | met |
-| Null against the computed square-wave null, mismatch at typical | at least -1, at most 1 | 0.25268 | % | tt sample 2 | 0.7473 | extracted core, other blocks schematic | met |
-| Enabled current, analog on transistors plus routed logic | at most 180 | 172.08 | uA | tt | 7.92 | extracted core, other blocks schematic, and the routed logic in OpenROAD | met |
-| Disabled analog current | at most 1 | 0.52098 | uA | ff | 0.479 | extracted core, other blocks schematic | met |
+| Model null against the transistors' null | at least -0.3, at most 0.3 | -0.2412 | % | ss | 0.0588 | model against extracted core, other blocks schematic | met |
+| Lock from code 512 to within ±0.2% on the model | at most 5 | 1.6526 | ms | ss | 3.347 | model, parameters from block runs (extracted core, other blocks schematic) | met (stretch) |
+| Null against the computed square-wave null, before trim | at least -1, at most 1 | 0.30987 | % | ss | 0.6901 | extracted core, other blocks schematic | met |
+| Null against the computed square-wave null, mismatch at typical | at least -1, at most 1 | 0.35025 | % | tt sample 2 | 0.6498 | extracted core, other blocks schematic | met |
+| Enabled current, analog on transistors plus routed logic | at most 180 | 173.9 | uA | tt | 6.1 | extracted core, other blocks schematic, and the routed logic in OpenROAD | met |
+| Disabled analog current | at most 1 | 0.52107 | uA | ff | 0.4789 | extracted core, other blocks schematic | met |
 | OTA DC gain, least over a ±0.3 V differential output swing | at least 80 | 103.12 | dB | ff | 23.12 | extracted core | met |
 | Phase margin of the NMOS-cascode gain booster loop | at least 55 | 83.281 | deg | ff | 28.28 | schematic (loops opened in the core's parts) | met |
 | Phase margin of the PMOS-cascode gain booster loop | at least 55 | 77.817 | deg | ff | 22.82 | schematic (loops opened in the core's parts) | met |
 | Phase margin of the integrator's common-mode loop | at least 45 | 85.614 | deg | ff | 40.61 | schematic (loops opened in the core's parts) | met |
 | Failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | RTL and model | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | RTL | met |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.5644 | ns | tt | 1.564 | routed logic | met |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1197 | ns | tt | 0.1197 | routed logic | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 1.5603 | ns | tt | 1.56 | routed logic | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1805 | ns | tt | 0.1805 | routed logic | met |
 | Routing violations of the routed logic | at most 0 | 0 |  | tt | 0 | routed logic | met |
 | Bias current error 5 us after a supply dip to 1.0 V with en high | at most 5 | 0.01079 | % | ss | 4.989 | schematic | met |
 | Bias current error 5 us after a supply dip to 0.4 V with en high | at most 5 | 0.062359 | % | ss | 4.938 | schematic | met |
