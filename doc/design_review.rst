@@ -366,4 +366,4 @@ signoff/pending.
        missed the transistors' by up to +0.42%.
      - high
      - Chop leads two counts, like the drive (failures/chop-edge.rst).
-     - Null bench clocked by rcref_ctrl; model_null at every corner.
+     - Null bench clocked by rcref_ctrl; model_null; tests/ctrl_wake_tb.sv.

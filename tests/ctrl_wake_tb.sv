@@ -2,7 +2,8 @@
 
 // Disable and wake of rcref_ctrl with the clock stopped by ana_en, as the
 // ring stops it: the loop holds, the code is kept, and the first period
-// after wake resets the integrator.
+// after wake resets the integrator. Before the first disable, chout_d must
+// move only with the rise of drv_d.
 module ctrl_wake_tb;
 
     logic clk = 1'b0;
@@ -47,12 +48,31 @@ module ctrl_wake_tb;
     logic [9:0] kept;
     int resets, updates, stopped_edges;
     time t_fall;
+    int chop_moves, chop_apart;
+    logic last_drv, last_chout;
 
     initial begin
         #1 rst_n = 1'b0;
         #100 rst_n = 1'b1;
         #50 en = 1'b1;
-        periods(60);
+
+        // chout_d moves every second period, on the edge where drv_d rises
+        chop_moves = 0;
+        chop_apart = 0;
+        last_drv = drv_d;
+        last_chout = chout_d;
+        repeat (60 * 32) begin
+            @(posedge clk);
+            #1;
+            if (chout_d != last_chout) begin
+                chop_moves++;
+                if (!(drv_d && !last_drv)) chop_apart++;
+            end
+            last_drv = drv_d;
+            last_chout = chout_d;
+        end
+        check(chop_moves >= 25 && chop_moves <= 30, $sformatf("chout_d moves every second period (%0d moves)", chop_moves));
+        check(chop_apart == 0, $sformatf("chout_d moves with the rise of drv_d (%0d apart)", chop_apart));
         check(code_out != 10'd512, "the loop moved the code");
 
         // disable at a few counter phases

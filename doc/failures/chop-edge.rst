@@ -52,7 +52,9 @@ early like the drive, so chin and chout move at n = 0 (doc/logic.rst).
 rcref::stimulus_align, run on the logic's test-mode output, now finds the
 chop edge in the drive's rising cycle (a lag of zero cycles), so the model
 bench's skew run pairs each chopper edge with the drive edge of its own
-cycle. At commit 690b6f7 the model bench at each
+cycle. tests/ctrl_wake_tb.sv checks that chout_d moves only where drv_d
+rises; with the chop register toggling at the period end in a scratch
+copy, that check failed with 29 moves apart from the drive's rise. At commit 690b6f7 the model bench at each
 corner gave a transistor null of +0.259% (tt), +0.310% (ss) and +0.266%
 (ff) against the computed null, and null_diff_pct of -0.198%, -0.241% and
 -0.201%.
