@@ -128,8 +128,8 @@ module rcref_ctrl (
         else if (active && n == 5'd3) ref_sel <= (test_s && alt_s) ? !ref_sel : bit_q;
 
     // chop toggles every second period, two counts early like the drive, so
-    // the choppers move with the drive's rising edge, where the bridge signal
-    // crosses zero near the null
+    // the choppers move with the drive's rising edge at the period boundary,
+    // where the model and the computed null put them
     always_ff @(posedge clk or negedge rst_s_n)
         if (!rst_s_n) begin
             chop <= 1'b0;
