@@ -5,12 +5,13 @@ rcref_ctrl gave drv_d and the reference phases a two-count lead for the
 retiming flip-flops beside the driver, but toggled the chop register at the
 period end, so chin and chout moved at n = 2. The null bench's own typed
 patterns moved them at the period boundary, with the drive's rising edge,
-and so do the model's equations and the computed null. At n = 2 the bridge
-signal at the OTA's input is already large, and the chopper edge there
-moved the transistors' null by about -0.55% against the boundary edge,
-most likely through the charge held between the two choppers being passed
-to Cint with one sign at every chop edge. The model has no such term, so
-its null lay above the transistors'.
+and so do the model's equations and the computed null. With the stimulus
+taken from the logic in both cases, the edge at n = 2 put the transistors'
+null 0.56%, 0.54% and 0.61% below the edge at n = 0 at tt, ss and ff (the
+figures below). The mechanism was not isolated; the likeliest
+is the charge held between the two choppers passing to Cint with one sign
+at every chop edge, while the bridge signal is large. The model has no such
+term, so its null lay above the transistors'.
 
 Once the null bench took its drive and chopper clocks from rcref_ctrl
 itself in test mode (rcref::logic_stimulus), ``signoff sim
