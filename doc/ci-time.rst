@@ -583,6 +583,12 @@ Clean-clone runs with the rebuilt DCO
      - 94.8
      - 163.7
      - rcref PASS, integrator PASS, with the chop register's two-count lead
+   * - 1ed2b31
+     - 43 (2606 s)
+     - 281.7
+     - 97.8
+     - 172.9
+     - rcref PASS, integrator PASS, every figure as at b38146d (the commits between change documents, a comment in rcref_ctrl and a check in the wake test)
 
 The run at 77138a9 ran the production test one drive period longer than
 the run at 153da2e. Its benches took, in CPU-minutes from their .cpu
@@ -683,6 +689,7 @@ summed over tt, ss and ff: prodtest 63.7, wake 50.0, dco 40.5, null 26.1
 (tt with five samples), model 20.6, dco_glitch 12.7, enabled current 10.5
 and disabled current 1.2, 225.3 in all, with the faults taking 371 s of
 wall time beside them. Its ratio of 163.7 lies between those of the runs
-at 64c2b48 and 1fbd23d. It made no change aimed at the run time, and is
-over the aim of 30 minutes and 200 CPU-minutes and over the ceiling of
-35 minutes and 240 CPU-minutes.
+at 64c2b48 and 1fbd23d, and the run at 1ed2b31 gave every figure alike
+in 43 minutes and 281.7 CPU-minutes. Neither made a change aimed at the
+run time, and both are over the aim of 30 minutes and 200 CPU-minutes
+and over the ceiling of 35 minutes and 240 CPU-minutes.
